@@ -1,0 +1,36 @@
+* talvo loadstep : 0.5 to 5 mA steps at four clock phases
+
+.include $ROOT/ip/talvo_ldo.spice
+.include $ROOT/benches/drive.spice
+.include $ROOT/benches/sequencer.spice
+.include sg13g2_stdcell.spice
+
+vsupply vin_src 0 pwl(0 0 0.2u {vdd})
+venable en_src  0 pwl(0 0 1u 0 1.01u {vdd})
+xdrive  vin_src en_src vin en vref clk 0 talvo_drive
+
+xldo  vin 0 vout en vref pg rst_n talvo_ldo
+xcout vout 0 cap_cmim w=70u l=70u m=41
+
+* load of 1 mA per volt of stim; steps 0, 0.25, 0.5 and 0.75 us after a clock edge
+vstim stim 0 pwl(0 0.5
++ 20u 0.5    20.1u 5    23u 5    23.1u 0.5
++ 26.25u 0.5 26.35u 5   29.25u 5 29.35u 0.5
++ 32.5u 0.5  32.6u 5    35.5u 5  35.6u 0.5
++ 38.75u 0.5 38.85u 5   41.75u 5 41.85u 0.5)
+gload vout 0 stim 0 1m
+
+xseq   clk rst_n pg ready vout 0 talvo_seq_harness
+xready ready 0 cparasitic c=20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(stim) v(ready) v(pg)
+* start from zero as VIN ramps up, since the power-down operating point can
+* fail at slow_cold
+tran 5n 45u uic
+wrdata steps.txt v(vout) v(stim) v(ready) v(pg)
+.endc
+.end

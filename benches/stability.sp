@@ -1,0 +1,90 @@
+talvo loop stability
+
+* ==============================================================================
+* stability.sp : regulation loop broken at the pass gate
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply, enable and reference
+* ------------------------------------------------------------------------------
+
+vsupply vin_src 0 {vdd}
+rsupply vin_src vin 1
+csupply vin 0 200p
+renable vin en 1k
+vrefsrc vref_src 0 {vref}
+rref    vref_src vref 10k
+
+* ------------------------------------------------------------------------------
+* Regulator, opened at the pass gate
+* ------------------------------------------------------------------------------
+
+xbias vin 0 en enb bgood pbias pcas nbias ncas talvo_bias
+xea   vin 0 en enb bgood vref fb x vout pbias pcas nbias ncas talvo_ea
+xpass vin y vout 0 fb pg_rise pg_fall talvo_pass
+
+* talvo_pg lies outside the loop, and its bistable latch stops the operating
+* point, so the taps carry its comparator's input capacitance instead
+xpgr  pg_rise 0 cparasitic c=20f
+xpgf  pg_fall 0 cparasitic c=20f
+
+* Double injection: x is the amplifier's output, y the pass device's gate.
+vt y x dc 0 ac 1
+it 0 x dc 0 ac 0
+
+xcout vout 0 cap_cmim w=70u l=70u m=41
+rload vout 0 1T
+
+
+* ------------------------------------------------------------------------------
+* Operating points and loop sweeps
+* ------------------------------------------------------------------------------
+
+* Each load gets a voltage run (vt) and a current run (it). The margins are
+* computed from the four files by the post-processing step.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save all @n.xpass.xmp.nsg13_hv_pmos[gm] @n.xpass.xmp.nsg13_hv_pmos[cgg]
+
+* no load
+op
+let gm0 = @n.xpass.xmp.nsg13_hv_pmos[gm] * 1e3
+let cg0 = @n.xpass.xmp.nsg13_hv_pmos[cgg] * 1e12
+let vo0 = v(vout)
+let vg0 = v(vin) - v(x)
+let iin0 = -i(vsupply) * 1e6
+echo "pass_gm_ms = $&gm0"
+echo "pass_cgate_pf = $&cg0"
+echo "pass_vsg_0ma_v = $&vg0"
+echo "vout_0ma_v = $&vo0"
+echo "iin_0ma_ua = $&iin0"
+alter @vt[acmag] = 1
+alter @it[acmag] = 0
+ac dec 40 10 1G
+wrdata loop_0ma_v.txt v(x) v(y)
+alter @vt[acmag] = 0
+alter @it[acmag] = 1
+ac dec 40 10 1G
+wrdata loop_0ma_i.txt i(vt)
+
+* 5 mA
+alter rload = 240
+op
+let vo5 = v(vout)
+let vg5 = v(vin) - v(x)
+echo "pass_vsg_5ma_v = $&vg5"
+echo "vout_5ma_v = $&vo5"
+alter @vt[acmag] = 1
+alter @it[acmag] = 0
+ac dec 40 10 1G
+wrdata loop_5ma_v.txt v(x) v(y)
+alter @vt[acmag] = 0
+alter @it[acmag] = 1
+ac dec 40 10 1G
+wrdata loop_5ma_i.txt i(vt)
+
+.endc
+
+.end

@@ -1,0 +1,119 @@
+Talvo design review
+===================
+
+1. Scope
+--------
+
+The plan of the regulator was reviewed before any circuit was drawn, with
+only the specification and the plan to hand. Each finding below
+comes with the case that fails, its severity, the fix taken into the design and
+the test or run that shows the fix. A test marked *open* does not exist yet.
+Cases C-1 and C-2 came from a second reading of the plan and were checked
+against the built design.
+
+2. Findings
+-----------
+
+The findings and their coverage are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A model with one amplifier gain and two poles on VREF minus fb misses
+       the fast path through Cc, so its load-step undershoot lands 2 to 10
+       times off the transistors'.
+     - serious
+     - The model is built from the loop's parts (input gm into the folding
+       node, Cc from VOUT, gate node with Cgs to VIN and Cgd to VOUT, slew,
+       large-signal pass device).
+     - open: model bench (model_agreement), model-only loop AC against the
+       stability bench, fit test of the pass-device model.
+   * - DR-2
+     - With 40 uA of divider current the no-load phase margin is about 23
+       degrees at typical and below 45 degrees at fast_hot.
+     - serious
+     - Divider of 12 kohm (100 uA), crossover of 2.5 to 4 MHz held below 0.35
+       of the output pole pair, pass device at the minimum hv length.
+     - stability bench, pm_0ma_deg at three corners, with the pass gm and
+       gate capacitance printed.
+   * - DR-3
+     - At 5 mA the cascode's filtering of the Cc current leaves a lightly
+       damped pole pair, and the loop gain crosses 0 dB a second time near
+       20 MHz with about 19 degrees of margin. A break at fb hides it.
+     - serious
+     - Cascode gm at least twice the input gm, loop broken at the pass gate,
+       margin read at the last 0 dB crossing.
+     - stability bench, pm_5ma_deg at three corners; measurement test with a
+       loop gain that crosses 0 dB three times.
+   * - DR-4
+     - Nothing drove enb, so the enb-gated pull-downs floated in power-down.
+     - serious
+     - talvo_bias contains the EN inverter that drives enb.
+     - powerdown bench at fast_hot, row powerdown_enb.
+   * - DR-5
+     - READY cleared one clock after the second low read of pg.
+     - serious
+     - READY clears at the edge where pg_s and pg are both low.
+     - Icarus testbench (sequencer_bench): pg low across exactly two edges
+       and at one edge only, at five clock phases, plus 400 random moves
+       against a reference; co-simulated steps (ready_falls).
+   * - DR-6
+     - A load-step undershoot of 56.5 mV at the lowest output trips pg, whose
+       low pulse of about 1.2 us is read twice by some clock phases.
+     - major
+     - Undershoot target 50 mV, line-step target 40 mV, thresholds within
+       10 mV, comparator delay below 0.2 us, pg pulse below 0.8 us.
+     - loadstep and linestep at four clock phases printing pg_low_us and
+       ready_falls; pgthresh bench; open: slow_cold run with worst-case
+       offsets.
+   * - DR-7
+     - On a slow input ramp with EN tied high, the arm latch and the
+       sequencer could power up set, holding READY high below 1.14 V.
+     - serious
+     - bgood from talvo_bias, arm latch reset while EN or bgood is low, pg
+       and the pass gate held until bgood, VIN-level pull-downs on pg and
+       rst_n.
+     - ramp bench at three corners (ready_early, vout_peak_v), with the
+       sequencer waking in its worst state unless held in reset; Icarus
+       reset test from unknown and from ready = 1, count = 8
+       (sequencer_wrong_state_reset); open: an arm latch set by .ic, which
+       cannot hold a state at VIN = 0.
+   * - DR-8
+     - CI time counted per row came to about 120 to 135 CPU minutes.
+     - minor
+     - signoff runs each bench once per corner and condition.
+     - whole CI run, timed in the closing record.
+   * - DR-9
+     - The analog configuration of the drawn core was said to fail its lock
+       check.
+     - none
+     - Not a fault, since only the models configuration carries locked rows.
+     - open: signoff run of the core configuration once drawn.
+   * - C-1
+     - No bench measured the power-good thresholds or made pg fall, so a
+       comparator that falls at 0.90 V, or a rising threshold lifted above
+       the lowest output by offset, passed every row.
+     - major
+     - A bench sweeps VOUT slowly down and up across the real divider, with
+       project rows for both thresholds and the delay.
+     - pgthresh bench at three corners, each with 30 mismatch samples
+       (pg_rising_threshold, pg_falling_threshold, pg_delay); brownout bench
+       with a 6 us input sag and an EN fall (brownout_ready_clears,
+       brownout_ready_returns, enable_ready_clear). All are met on the
+       schematic, the thresholds at every corner with 30 mismatch samples.
+   * - C-2
+     - pg high from just before edge 1 to just after edge 8 raised READY at
+       edge 9 from the stale pg_s, for one clock on a bad supply.
+     - serious
+     - READY is set only where the next count is 8 and pg is also high at
+       that edge.
+     - Icarus testbench case with pg high from just before edge 1 to just
+       after edge 8 (sequencer_bench), and the planted fault that restores
+       the old set condition.

@@ -1,0 +1,55 @@
+* ==============================================================================
+* talvo_pass.spice : PMOS pass device and rppd feedback divider
+* ==============================================================================
+
+.subckt talvo_pass vin gate vout gnd fb pg_rise pg_fall
+
+* ------------------------------------------------------------------------------
+* Pass device
+* ------------------------------------------------------------------------------
+
+* 5 mA at VSG 1.2 V and VSD 0.6 V at ss, -40 C needs about 480 um; 600 um leaves
+* 25% for the ASK dip and keeps the gate above the EA cascode floor
+xmp vout gate vin vin sg13_hv_pmos w=600u l=0.4u ng=60
++ as=117p ad=114p ps=643.4u pd=622.8u
+
+* ------------------------------------------------------------------------------
+* Feedback divider
+* ------------------------------------------------------------------------------
+
+* 16 units of 750 ohm (w 3 um, 25 um2 each, about 0.3% ratio matching), 12 kohm
+* in all; its 100 uA keeps the pass gm up at no load.
+* The lowest unit of the upper half is split at the power-good taps:
+* pg_fall = 6/11 and pg_rise = 10/19 of vout, lengths include both end contacts.
+xrt1 vout t1      gnd rppd w=3u l=8.42u b=0
+xrt2 t1   t2      gnd rppd w=3u l=8.42u b=0
+xrt3 t2   t3      gnd rppd w=3u l=8.42u b=0
+xrt4 t3   t4      gnd rppd w=3u l=8.42u b=0
+xrt5 t4   t5      gnd rppd w=3u l=8.42u b=0
+xrt6 t5   t6      gnd rppd w=3u l=8.42u b=0
+xrt7 t6   t7      gnd rppd w=3u l=8.42u b=0
+xrtc t7   pg_fall gnd rppd w=3u l=2.10u b=0
+xrtb pg_fall pg_rise gnd rppd w=3u l=2.39u b=0
+xrta pg_rise fb   gnd rppd w=3u l=3.39u b=0
+
+xrb1 fb   b1      gnd rppd w=3u l=8.42u b=0
+xrb2 b1   b2      gnd rppd w=3u l=8.42u b=0
+xrb3 b2   b3      gnd rppd w=3u l=8.42u b=0
+xrb4 b3   b4      gnd rppd w=3u l=8.42u b=0
+xrb5 b4   b5      gnd rppd w=3u l=8.42u b=0
+xrb6 b5   b6      gnd rppd w=3u l=8.42u b=0
+xrb7 b6   b7      gnd rppd w=3u l=8.42u b=0
+xrb8 b7   gnd     gnd rppd w=3u l=8.42u b=0
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* gate strap across 60 fingers, vout bus to the macro edge, fb run to the EA
+xcwg  gate vin  cparasitic c=40f
+xcwo  vout gnd  cparasitic c=80f
+xcwf  fb   gnd  cparasitic c=8f
+xcwr  pg_rise gnd cparasitic c=5f
+xcwl  pg_fall gnd cparasitic c=5f
+
+.ends talvo_pass
