@@ -19,8 +19,8 @@ rref    vref_src vref 10k
 * Regulator, opened at the pass gate
 * ------------------------------------------------------------------------------
 
-xbias vin 0 en enb bgood pbias pcas nbias ncas talvo_bias
-xea   vin 0 en enb bgood vref fb x vout pbias pcas nbias ncas talvo_ea
+xbias vin 0 en enb bgood pbias nbias talvo_bias
+xea   vin 0 en enb bgood vref fb x vout pbias nbias talvo_ea
 xpass vin y vout 0 fb pg_rise pg_fall talvo_pass
 
 * talvo_pg lies outside the loop, and its bistable latch stops the operating

@@ -8,16 +8,14 @@ talvo bias start-up
 * Gate loads of the users
 * ------------------------------------------------------------------------------
 
-* five P units and eight N units besides the measured P unit; two of each feed
-* the cascodes, the rest sink into fixed drains
-.subckt bias_load vin pbias pcas nbias ncas pdrain pcdrain
+* the amplifier's and comparator's P and N units besides the measured P unit,
+* sinking into fixed drains
+.subckt bias_load vin pbias nbias pdrain
 xpu1  pdrain pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpu2  pdrain pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpu3  pdrain pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpu4  ps1    pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpu5  ps2    pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpc1  pcdrain pcas ps1 vin sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpc2  pcdrain pcas ps2 vin sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpu4  pdrain pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpu5  pdrain pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xnu1  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnu2  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -25,13 +23,10 @@ xnu3  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xnu4  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnu5  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnu6  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnu7  ns1    nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnu8  ns2    nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnc1  ncd    ncas ns1 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnc2  ncd    ncas ns2 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnu7  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnu8  nd     nbias 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 vnd   nd  0 1
-vncd  ncd 0 1.5
 .ends bias_load
 
 * ------------------------------------------------------------------------------
@@ -41,7 +36,7 @@ vncd  ncd 0 1.5
 vsa   supa  0    {vdd}
 rsa   supa  vina 1
 vma   vina  vbia 0
-xbia  vbia 0 ena enba bgooda pbiasa pcasa nbiasa ncasa talvo_bias
+xbia  vbia 0 ena enba bgooda pbiasa nbiasa talvo_bias
 
 ven   enin  0    pulse(0 {vdd} 10u 10n 10n 1 2)
 rena  enin  ena  1k
@@ -53,9 +48,8 @@ ikicka pbiasa 0 pulse(0 2u 25u 10n 10n 0.5u 1)
 * measured P unit
 xrefa dra   pbiasa vina vina sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vra   dra   0    1
-xlda  vina pbiasa pcasa nbiasa ncasa pda pcda bias_load
+xlda  vina pbiasa nbiasa pda bias_load
 vpda  pda   0    1
-vpcda pcda  0    0.4
 
 * ------------------------------------------------------------------------------
 * Case b: EN tied to VIN, VIN ramped over 100 us
@@ -66,13 +60,12 @@ vpcda pcda  0    0.4
 vsb   supb  0    pwl(0 0 100u {vdd})
 rsb   supb  vinb 1
 renb  vinb  enramp 1k
-xbib  vinb 0 enramp enbb bgoodb pbiasb pcasb nbiasb ncasb talvo_bias
+xbib  vinb 0 enramp enbb bgoodb pbiasb nbiasb talvo_bias
 
 xrefb drb   pbiasb vinb vinb sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vrb   drb   0    pwl(0 0 100u 1)
-xldb  vinb pbiasb pcasb nbiasb ncasb pdb pcdb bias_load
+xldb  vinb pbiasb nbiasb pdb bias_load
 vpdb  pdb   0    pwl(0 0 100u 1)
-vpcdb pcdb  0    pwl(0 0 100u 0.4)
 
 ikickb pbiasb 0 pulse(0 2u 115u 10n 10n 0.5u 1)
 

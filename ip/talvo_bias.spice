@@ -2,7 +2,7 @@
 * talvo_bias.spice : beta-multiplier reference, start-up and bias outputs
 * ==============================================================================
 
-.subckt talvo_bias vin gnd en enb bgood pbias pcas nbias ncas
+.subckt talvo_bias vin gnd en enb bgood pbias nbias
 
 * ------------------------------------------------------------------------------
 * Enable inverter

@@ -2,7 +2,7 @@
 * talvo_ea.spice : folded-cascode error amplifier with VIN-referenced load
 * ==============================================================================
 
-.subckt talvo_ea vin gnd en enb bgood vref fb gate vout pbias pcas nbias ncas
+.subckt talvo_ea vin gnd en enb bgood vref fb gate vout pbias nbias
 
 * ------------------------------------------------------------------------------
 * Input pair and tail

@@ -4,8 +4,8 @@
 
 .subckt talvo_ldo vin gnd vout en vref pg rst_n
 
-xbias vin gnd en enb bgood pbias pcas nbias ncas talvo_bias
-xea   vin gnd en enb bgood vref fb gate vout pbias pcas nbias ncas talvo_ea
+xbias vin gnd en enb bgood pbias nbias talvo_bias
+xea   vin gnd en enb bgood vref fb gate vout pbias nbias talvo_ea
 xpass vin gate vout gnd fb pg_rise pg_fall talvo_pass
 xpg   vin gnd vout en enb bgood vref pg_rise pg_fall pbias pg rst_n talvo_pg
 
