@@ -1,9 +1,9 @@
-* talvo regulation : output over a 0 to 5 mA load sweep
+* talvo regulation : output at settled loads of 0, 1, 2.5 and 5 mA
 
 .include $ROOT/ip/talvo_ldo.spice
 .include $ROOT/benches/drive.spice
 
-* The sweep is a slow load ramp after a wake-up from power-down. A DC sweep
+* The loads are held in turn after a wake-up from power-down. A DC sweep
 * needs an operating point with the power-good latch and the bias both
 * bistable, which fails for some mismatch samples, and so does the power-down
 * operating point at slow_cold, so the run starts from zero (uic) with VIN
@@ -17,16 +17,39 @@ xcout vout 0 cap_cmim w=70u l=70u m=41
 xpg   pg 0 cparasitic c=10f
 xrst  rst_n 0 cparasitic c=10f
 
-* 0 to 5 mA over 8 us, slow enough that the output follows its DC curve
-iload vout 0 pwl(0 0 7u 0 15u 5m 16u 5m)
+* Each load is held for 3 us after a 1 us edge. A load ramp read on the fly
+* lags the static curve by about 9 mV at light load, where the loop's output
+* impedance is inductive.
+iload vout 0 pwl(0 0 8u 0 9u 1m 12u 1m 13u 2.5m 16u 2.5m 17u 5m 20u 5m)
 
 .control
 set num_threads=1
 save v(vout)
-tran 10n 16u uic
-meas tran vout_low  min v(vout) from=6.5u to=16u
-meas tran vout_high max v(vout) from=6.5u to=16u
-echo "vout_v = $&vout_low"
-echo "vout_v = $&vout_high"
+tran 10n 20u uic
+
+* Each plateau is read over its last 0.5 us and must have stopped moving:
+* the mean of the 0.5 us before that may differ by 0.3 mV at most. A failed
+* measure keeps the value set here and stops the deck.
+let unset = -999
+let failed = 0
+foreach ends 8u 12u 16u 20u
+  let settled = unset
+  let earlier = unset
+  let tend = $ends
+  let tmid = tend - 0.5u
+  let tstart = tend - 1u
+  meas tran settled avg v(vout) from=$&tmid to=$&tend
+  meas tran earlier avg v(vout) from=$&tstart to=$&tmid
+  if (settled eq unset) | (earlier eq unset)
+    echo "regulation: a plateau measure failed at $ends"
+    quit 1
+  end
+  let drift = abs(settled - earlier)
+  if drift > 0.3m
+    echo "regulation: output still moving at $ends, $&drift V in 0.5 us"
+    quit 1
+  end
+  echo "vout_v = $&settled"
+end
 .endc
 .end

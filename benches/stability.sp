@@ -35,13 +35,21 @@ it 0 x dc 0 ac 0
 xcout vout 0 cap_cmim w=70u l=70u m=41
 rload vout 0 1T
 
-
 * ------------------------------------------------------------------------------
 * Operating points and loop sweeps
 * ------------------------------------------------------------------------------
 
 * Each load gets a voltage run (vt) and a current run (it). The margins are
 * computed from the four files by the post-processing step.
+*
+* At slow_cold, gmin and source stepping both fail on this loop (the rppd
+* divider's nodes go singular on the way), and ngspice finds the point by its
+* pseudo-transient homotopy, which ends in an ordinary Newton solution of the
+* DC equations. Nodesets and iteration options were tried and do not change
+* that. A transient of 3 us is therefore run from each point, and a point
+* from which VOUT or the gate moves by more than 0.1 mV stops the deck. At
+* slow_cold the points equal the settled loads of the regulation bench
+* within 0.01 mV.
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,6 +68,14 @@ echo "pass_cgate_pf = $&cg0"
 echo "pass_vsg_0ma_v = $&vg0"
 echo "vout_0ma_v = $&vo0"
 echo "iin_0ma_ua = $&iin0"
+tran 10n 3u
+let last = length(v(vout)) - 1
+let drift = 1e3 * max(abs(v(vout)[last] - v(vout)[0]), abs(v(x)[last] - v(x)[0]))
+echo "op_drift_0ma_mv = $&drift"
+if drift > 0.1
+  echo "stability: the 0ma operating point is not settled"
+  quit 1
+end
 alter @vt[acmag] = 1
 alter @it[acmag] = 0
 ac dec 40 10 1G
@@ -76,6 +92,14 @@ let vo5 = v(vout)
 let vg5 = v(vin) - v(x)
 echo "pass_vsg_5ma_v = $&vg5"
 echo "vout_5ma_v = $&vo5"
+tran 10n 3u
+let last = length(v(vout)) - 1
+let drift = 1e3 * max(abs(v(vout)[last] - v(vout)[0]), abs(v(x)[last] - v(x)[0]))
+echo "op_drift_5ma_mv = $&drift"
+if drift > 0.1
+  echo "stability: the 5ma operating point is not settled"
+  quit 1
+end
 alter @vt[acmag] = 1
 alter @it[acmag] = 0
 ac dec 40 10 1G

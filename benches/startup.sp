@@ -30,44 +30,39 @@ vnd   nd  0 1
 .ends bias_load
 
 * ------------------------------------------------------------------------------
-* Case a: enable edge at 10 us with VIN at the supply
+* Sources
 * ------------------------------------------------------------------------------
 
-vsa   supa  0    {vdd}
-rsa   supa  vina 1
-vma   vina  vbia 0
-xbia  vbia 0 ena enba bgooda pbiasa nbiasa talvo_bias
+* One instance serves both cases, so that a mismatch sample compares its own
+* settled currents. Case a (the defaults) steps EN at 10 us with VIN at the
+* supply. Case b ties EN to VIN and ramps both from 0 over 100 us.
+.param sup0 = {vdd}
+.param en10 = 0
+.param en1001 = {vdd}
+.param drain0 = 1
+.param tkick = 25u
 
-ven   enin  0    pulse(0 {vdd} 10u 10n 10n 1 2)
-rena  enin  ena  1k
+* the rail's 200 pF of storage, without which the solver stalls at the
+* enable edge in some mismatch samples
+vsup  sup   0    pwl(0 {sup0} 100u {vdd})
+rsup  sup   vin  1
+cvin  vin   0    200p
+vmeas vin   vbias 0
+xbias vbias 0 en enb bgood pbias nbias talvo_bias
+
+ven   enin  0    pwl(0 0 10u {en10} 10.01u {en1001} 100u {vdd})
+ren   enin  en   1k
 
 * A bench kick on pbias starts the core whatever its own start-up does, so
 * the settled value is the operating current even where the start-up fails.
-ikicka pbiasa 0 pulse(0 2u 25u 10n 10n 0.5u 1)
+ikick pbias 0 pulse(0 2u {tkick} 10n 10n 0.5u 1)
 
-* measured P unit
-xrefa dra   pbiasa vina vina sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-vra   dra   0    1
-xlda  vina pbiasa nbiasa pda bias_load
-vpda  pda   0    1
-
-* ------------------------------------------------------------------------------
-* Case b: EN tied to VIN, VIN ramped over 100 us
-* ------------------------------------------------------------------------------
-
-* the P-side drains follow the ramp so that no drain junction forward-biases
-* into the well while VIN is low
-vsb   supb  0    pwl(0 0 100u {vdd})
-rsb   supb  vinb 1
-renb  vinb  enramp 1k
-xbib  vinb 0 enramp enbb bgoodb pbiasb nbiasb talvo_bias
-
-xrefb drb   pbiasb vinb vinb sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-vrb   drb   0    pwl(0 0 100u 1)
-xldb  vinb pbiasb nbiasb pdb bias_load
-vpdb  pdb   0    pwl(0 0 100u 1)
-
-ikickb pbiasb 0 pulse(0 2u 115u 10n 10n 0.5u 1)
+* The P-side drains follow the ramp in case b, so that no drain junction
+* forward-biases into the well while VIN is low.
+xref  dref  pbias vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vref  dref  0    pwl(0 {drain0} 100u 1)
+xload vin pbias nbias pdrain bias_load
+vpd   pdrain 0   pwl(0 {drain0} 100u 1)
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -75,8 +70,7 @@ ikickb pbiasb 0 pulse(0 2u 115u 10n 10n 0.5u 1)
 
 .control
 set num_threads=1
-save i(vra) i(vrb) i(vma) v(ena) v(bgooda) v(supa)
-tran 10n 130u 0 20n
+save i(vref) i(vmeas) v(en) v(vin) v(bgood)
 
 * A failed measure keeps the value set here, and the deck then stops with an
 * error before it prints a figure.
@@ -88,29 +82,76 @@ let ia2 = unset
 let iasettled = unset
 let tbg = unset
 let ion = unset
+
+* case a
+tran 10n 30u 0 20n
+
+* power-down current, and the supply for the bgood threshold
+meas tran ioff avg i(vmeas) from=8u to=9.9u
+meas tran vsup find v(vin) at=9.9u
+let vhalf = vsup / 2
+
+* 2 us after the edge and settled at 30 us, after the kick. tstarta fails
+* when the reference never reaches a tenth of its typical value.
+meas tran tstarta when i(vref)=0.5u rise=1
+meas tran ia2 find i(vref) at=12u
+meas tran iasettled avg i(vref) from=29u to=30u
+meas tran tbg trig v(en) val=$&vhalf rise=1 targ v(bgood) val=$&vhalf rise=1
+meas tran ion avg i(vmeas) from=29u to=30u
+
+* Case a's figures are kept as variables, since vectors stay in their plot.
+set keep_ioff = "$&ioff"
+set keep_vsup = "$&vsup"
+set keep_tstarta = "$&tstarta"
+set keep_ia2 = "$&ia2"
+set keep_iasettled = "$&iasettled"
+set keep_tbg = "$&tbg"
+set keep_ion = "$&ion"
+
+* case b
+let en10 = $keep_vsup * 0.1
+let en1001 = $keep_vsup * 0.1001
+alterparam sup0 = 0
+alterparam en10 = $&en10
+alterparam en1001 = $&en1001
+alterparam drain0 = 0
+alterparam tkick = 115u
+reset
+tran 10n 130u 0 20n
+
 let tstartb = unset
 let ib100 = unset
 let ibsettled = unset
+let tlogic = unset
+let bgood_at_logic = unset
+let ibgramp = unset
+let vbgramp = unset
 
-* power-down current, and the supply for the bgood threshold
-meas tran ioff avg i(vma) from=8u to=9.9u
-meas tran vsup find v(supa) at=9.9u
-let vhalf = vsup / 2
+meas tran tstartb when i(vref)=0.5u rise=1
+meas tran ib100 find i(vref) at=100u
+meas tran ibsettled avg i(vref) from=129u to=130u
 
-* case a: 2 us after the edge and settled at 30 us, after the kick. tstarta
-* fails when the reference never reaches a tenth of its typical value.
-meas tran tstarta when i(vra)=0.5u rise=1
-meas tran ia2 find i(vra) at=12u
-meas tran iasettled avg i(vra) from=29u to=30u
-meas tran tbg trig v(ena) val=$&vhalf rise=1 targ v(bgooda) val=$&vhalf rise=1
-meas tran ion avg i(vma) from=29u to=30u
+* bgood is read against half of VIN, from the moment VIN can drive logic
+* (0.6 V), so a flag already high then counts as rising at that moment. The
+* search stops before the kick, whose current would count as reference
+* current, and a flag that stays low until then reads 0. The first sample
+* above the threshold is taken as a vector minimum, because a when-measure
+* that finds nothing would void the run.
+let bgood_over = v(bgood) - 0.5 * v(vin)
+meas tran tlogic when v(vin)=0.6 rise=1
+meas tran bgood_at_logic find bgood_over at=tlogic
+let searched = (bgood_over gt 0) * (time ge tlogic) * (time lt 114e-6)
+let candidates = time + (1 - searched)
+let tbgramp = vecmin(candidates)
+let bgood_rose = 1
+if tbgramp gt 0.5
+  let bgood_rose = 0
+  let tbgramp = 114u
+end
+meas tran ibgramp find i(vref) at=tbgramp
+meas tran vbgramp find v(vin) at=tbgramp
 
-* case b: end of the ramp and settled at 130 us, after the kick
-meas tran tstartb when i(vrb)=0.5u rise=1
-meas tran ib100 find i(vrb) at=100u
-meas tran ibsettled avg i(vrb) from=129u to=130u
-
-let failed = (ioff eq unset) + (vsup eq unset) + (tstarta eq unset) + (ia2 eq unset) + (iasettled eq unset) + (tbg eq unset) + (ion eq unset) + (tstartb eq unset) + (ib100 eq unset) + (ibsettled eq unset)
+let failed = ($keep_ioff eq unset) + ($keep_vsup eq unset) + ($keep_tstarta eq unset) + ($keep_ia2 eq unset) + ($keep_iasettled eq unset) + ($keep_tbg eq unset) + ($keep_ion eq unset) + (tlogic eq unset) + (bgood_at_logic eq unset) + (tstartb eq unset) + (ib100 eq unset) + (ibsettled eq unset) + (ibgramp eq unset) + (vbgramp eq unset)
 if failed > 0
   echo "startup: $&failed measures failed"
   quit 1
@@ -118,26 +159,29 @@ end
 
 * Both cases end at the same supply, so a case that settles more than 2% away
 * from the other has stuck in a second operating point.
-let mismatch = abs(ibsettled / iasettled - 1)
-if mismatch > 0.02
-  echo "startup: settled currents differ by $&mismatch"
+let difference = abs(ibsettled / $keep_iasettled - 1)
+if difference > 0.02
+  echo "startup: settled currents differ by $&difference"
   quit 1
 end
 
-let ratioa = ia2 / iasettled
+let ratioa = $keep_ia2 / $keep_iasettled
 let ratiob = ib100 / ibsettled
 let ratio = ratioa
 if ratiob < ratioa
   let ratio = ratiob
 end
-let iref = iasettled * 1e6
-let bgus = tbg * 1e6
-let ioffua = ioff * 1e6
-let ionua = ion * 1e6
+let bgratio = bgood_rose * ibgramp / ibsettled
+let iref = $keep_iasettled * 1e6
+let bgus = $keep_tbg * 1e6
+let ioffua = $keep_ioff * 1e6
+let ionua = $keep_ion * 1e6
 
 echo "current_ratio = $&ratio"
 echo "ratio_edge = $&ratioa"
 echo "ratio_ramp = $&ratiob"
+echo "bgood_ratio = $&bgratio"
+echo "bgood_vin = $&vbgramp"
 echo "iref_ua = $&iref"
 echo "bgood_us = $&bgus"
 echo "iin_off_ua = $&ioffua"

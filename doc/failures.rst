@@ -117,3 +117,23 @@ table with its cause and fix.
        one of 30 mismatch samples.
      - Comparator pair and divider matching.
      - Open: with the corners and mismatch work.
+   * - The regulation bench read 1.1891 V at typical, where the operating
+       point at 5 mA is 1.1978 V.
+     - It took the lowest output while the load still ramped at 0.6 mA/us.
+       At light load the loop's output impedance is inductive, so the
+       output lagged its static curve by 8.7 mV.
+     - The bench holds 0, 1, 2.5 and 5 mA for 3 us each and reads each load
+       over its last 0.5 us, failing where the output still moves. At
+       typical it now reads 1.2008, 1.1995, 1.1987 and 1.1978 V (schematic,
+       ``signoff sim signoff/talvo.toml regulation --corner typical
+       --samples 0``).
+   * - The stability bench's operating point at slow_cold came from
+       ngspice's transient fallback.
+     - gmin and source stepping both fail on the closed loop there, with the
+       rppd divider's internal nodes going singular on the way. Nodesets at
+       the regulated point and larger iteration limits did not help.
+     - The point is kept, because the pseudo-transient homotopy ends in a
+       Newton solution of the DC equations, and the deck now runs 3 us of
+       transient from each point and stops where VOUT or the gate moves by
+       more than 0.1 mV. At slow_cold the points match the regulation
+       bench's settled 0 and 5 mA outputs within 0.01 mV.

@@ -24,22 +24,39 @@ xmrp  enr   enb    vin vin sg13_hv_pmos w=2u   l=0.4u  as=0.68p  ad=0.68p  ps=4.
 
 * P mirror from single P units, so pbias is exactly the users' P-unit gate.
 * The diode sits on the degenerated branch, where the stack is one VSG plus
-* about 0.35 V, which leaves room at 1.8 V and -40 C.
-xm3   pbias pbias  vin vin sg13_hv_pmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xm4   ncas  pbias  vin vin sg13_hv_pmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* about 0.4 V, which leaves room at 1.8 V and -40 C.
+xm3   pbias  pbias  vin    vin sg13_hv_pmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xm4   ncas   pbias  vin    vin sg13_hv_pmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* 60 kohm at 5 uA lifts ncas 0.3 V above the N-unit diode
-xrc   ncas  nbias  gnd rppd w=0.5u l=118u b=0
+* 60 kohm at 5 uA lifts ncas 0.3 V above the N-unit diode. Every resistor
+* here is a chain of the same 12.8 um segment, drawn as one array.
+xrc1   ncas   rc1    gnd    rppd w=0.5u l=12.8u b=0
+xrc2   rc1    rc2    gnd    rppd w=0.5u l=12.8u b=0
+xrc3   rc2    rc3    gnd    rppd w=0.5u l=12.8u b=0
+xrc4   rc3    rc4    gnd    rppd w=0.5u l=12.8u b=0
+xrc5   rc4    rc5    gnd    rppd w=0.5u l=12.8u b=0
+xrc6   rc5    rc6    gnd    rppd w=0.5u l=12.8u b=0
+xrc7   rc6    rc7    gnd    rppd w=0.5u l=12.8u b=0
+xrc8   rc7    rc8    gnd    rppd w=0.5u l=12.8u b=0
+xrc9   rc8    nbias  gnd    rppd w=0.5u l=12.8u b=0
 
 * N-unit diode sets nbias; the degenerated side is four N units (K = 4)
-xm1   nbias nbias  gnd gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xm2a  pbias nbias  src gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xm2b  pbias nbias  src gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xm2c  pbias nbias  src gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xm2d  pbias nbias  src gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm1   nbias  nbias  gnd    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm2a  kdrain nbias  src    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm2b  kdrain nbias  src    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm2c  kdrain nbias  src    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm2d  kdrain nbias  src    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* 27.8 kohm sets 5.0 uA at typical
-xrs   src   gnd    gnd rppd w=3u   l=320u b=0
+* The cascode holds the K devices' drains near 0.3 V. Their drains sat on
+* pbias before, which follows VIN, and the reference then rose 6% from 1.8 to
+* 3.0 V at fast_hot.
+xm2k  pbias  ncas   kdrain gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* 26.9 kohm sets 5.0 uA at typical
+xrs1   src    rs1    gnd    rppd w=0.5u l=12.8u b=0
+xrs2   rs1    rs2    gnd    rppd w=0.5u l=12.8u b=0
+xrs3   rs2    rs3    gnd    rppd w=0.5u l=12.8u b=0
+xrs4   rs3    gnd    gnd    rppd w=0.5u l=12.8u b=0
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -47,74 +64,103 @@ xrs   src   gnd    gnd rppd w=3u   l=320u b=0
 
 * sense sits at vin while the core is off. xmsu then draws current from the
 * pbias diode, which the P mirror hands on to xm1. Once xm1 carries more than
-* the pull-up's 0.3 uA, its copy xmsn pulls sense to gnd and xmsu is off.
-* enb clamps sense low in power-down.
-xmsu  pbias sense  gnd gnd sg13_hv_nmos w=0.3u l=2u    as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-xmsn  sense nbias  gnd gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmsp  sense enb    vin vin sg13_hv_pmos w=0.3u l=40u   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-xmsc  sense enb    gnd gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* the pull-up's 1 uA, its copy xmsn pulls sense to gnd and xmsu is off.
+* enb clamps sense low in power-down. A 0.3/40 um pull-up lost to leakage
+* below 0.65 V of input at fast_hot, and bgood read high there.
+xmsu  pbias  sense  gnd    gnd sg13_hv_nmos w=0.5u l=3.3u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmsn  sense  nbias  gnd    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmsp  sense  enb    vin    vin sg13_hv_pmos w=0.5u l=16.7u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmsc  sense  enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * In weak inversion the K = 4 loop has a gain near 4, so leakage alone starts
 * the bare core within milliseconds at 85 C. This clamp holds nbias at gnd
 * while sense is high, which makes zero current a stable state that only xmsu
 * leaves. It shares xmsu's gate at a fifteenth of its W/L, so it never wins.
-xmsk  nbias sense  gnd gnd sg13_hv_nmos w=0.3u l=30u   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-
-* ------------------------------------------------------------------------------
-* PMOS cascode bias
-* ------------------------------------------------------------------------------
-
-* quarter units at L = 4 um keep the P-unit current density at 1.25 uA;
-* 240 kohm gives the 0.3 V below the diode
-xmpd  pdio  pdio   vin vin sg13_hv_pmos w=2u   l=4u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xrp   pdio  pcas   gnd rppd w=0.5u l=470u b=0
-xmps  pcas  nbias  gnd gnd sg13_hv_nmos w=1u   l=4u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmsk  nbias  sense  gnd    gnd sg13_hv_nmos w=0.5u l=50u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Power-down switches
 * ------------------------------------------------------------------------------
 
-xmpb  pbias enr    vin vin sg13_hv_pmos w=1u   l=0.4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmpc  pcas  enr    vin vin sg13_hv_pmos w=1u   l=0.4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmnb  nbias enb    gnd gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmnc  ncas  enb    gnd gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmpb  pbias  enr    vin    vin sg13_hv_pmos w=1u   l=0.4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmnb  nbias  enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Headroom canary
+* ------------------------------------------------------------------------------
+
+* A quarter-scale copy of the degenerated branch (diode, cascode, K device)
+* with 235 kohm more in its stack. Below the input at which the core settles,
+* the core itself sits partly in triode, and the canary, which has I*R less
+* room, falls further behind. The unit-density N device at gnd needs the same
+* room as a K device on src. The drop grows with the reference current, so the
+* canary asks for more input where the core needs more (about 1.45 V at
+* slow_cold, 1.65 V at fast_hot). Its devices and the comparator's are
+* quarter units at 8 um. At 4 um the trip spread over 0.35 V in mismatch, and
+* in some samples bgood never rose at 1.8 V.
+xmcp  cgate  cgate  vin    vin sg13_hv_pmos w=4u   l=8u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xrn1   cgate  rn1    gnd    rppd w=0.5u l=12.8u b=0
+xrn2   rn1    rn2    gnd    rppd w=0.5u l=12.8u b=0
+xrn3   rn2    rn3    gnd    rppd w=0.5u l=12.8u b=0
+xrn4   rn3    rn4    gnd    rppd w=0.5u l=12.8u b=0
+xrn5   rn4    rn5    gnd    rppd w=0.5u l=12.8u b=0
+xrn6   rn5    rn6    gnd    rppd w=0.5u l=12.8u b=0
+xrn7   rn6    rn7    gnd    rppd w=0.5u l=12.8u b=0
+xrn8   rn7    rn8    gnd    rppd w=0.5u l=12.8u b=0
+xrn9   rn8    rn9    gnd    rppd w=0.5u l=12.8u b=0
+xrn10  rn9    rn10   gnd    rppd w=0.5u l=12.8u b=0
+xrn11  rn10   rn11   gnd    rppd w=0.5u l=12.8u b=0
+xrn12  rn11   rn12   gnd    rppd w=0.5u l=12.8u b=0
+xrn13  rn12   rn13   gnd    rppd w=0.5u l=12.8u b=0
+xrn14  rn13   rn14   gnd    rppd w=0.5u l=12.8u b=0
+xrn15  rn14   rn15   gnd    rppd w=0.5u l=12.8u b=0
+xrn16  rn15   rn16   gnd    rppd w=0.5u l=12.8u b=0
+xrn17  rn16   rn17   gnd    rppd w=0.5u l=12.8u b=0
+xrn18  rn17   rn18   gnd    rppd w=0.5u l=12.8u b=0
+xrn19  rn18   rn19   gnd    rppd w=0.5u l=12.8u b=0
+xrn20  rn19   rn20   gnd    rppd w=0.5u l=12.8u b=0
+xrn21  rn20   rn21   gnd    rppd w=0.5u l=12.8u b=0
+xrn22  rn21   rn22   gnd    rppd w=0.5u l=12.8u b=0
+xrn23  rn22   rn23   gnd    rppd w=0.5u l=12.8u b=0
+xrn24  rn23   rn24   gnd    rppd w=0.5u l=12.8u b=0
+xrn25  rn24   rn25   gnd    rppd w=0.5u l=12.8u b=0
+xrn26  rn25   rn26   gnd    rppd w=0.5u l=12.8u b=0
+xrn27  rn26   rn27   gnd    rppd w=0.5u l=12.8u b=0
+xrn28  rn27   rn28   gnd    rppd w=0.5u l=12.8u b=0
+xrn29  rn28   rn29   gnd    rppd w=0.5u l=12.8u b=0
+xrn30  rn29   rn30   gnd    rppd w=0.5u l=12.8u b=0
+xrn31  rn30   rn31   gnd    rppd w=0.5u l=12.8u b=0
+xrn32  rn31   rn32   gnd    rppd w=0.5u l=12.8u b=0
+xrn33  rn32   rn33   gnd    rppd w=0.5u l=12.8u b=0
+xrn34  rn33   rn34   gnd    rppd w=0.5u l=12.8u b=0
+xrn35  rn34   cmid   gnd    rppd w=0.5u l=12.8u b=0
+xmcc  cmid   ncas   ccas   gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmcn  ccas   nbias  gnd    gnd sg13_hv_nmos w=2u   l=8u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Bias good
 * ------------------------------------------------------------------------------
 
-* Half a P unit under a pcas cascode feeds 800 kohm. At slow_cold the
-* reference is 3.6 uA, and a quarter unit left bsense at the NMOS threshold,
-* so bgood stayed low in some mismatch samples. Half a unit gives about
-* 1.4 V there, limited by the cascode. The cascode keeps the share off while
-* pcas is still held at vin.
-xmbs  bshare pbias vin vin sg13_hv_pmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmbk  bsense pcas  bshare vin sg13_hv_pmos w=2u l=1u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xrb   bsense gnd   gnd rppd w=0.5u l=1570u b=0
+* The canary's current, mirrored at 1.1, against a quarter N unit on nbias.
+* bsense is high once the canary carries 0.91 of its share. The hysteresis
+* branch adds a quarter more while bgood is high, so an input dip must go
+* deeper to clear it.
+xmkp  bsense cgate  vin    vin sg13_hv_pmos w=4.4u l=8u    as=1.5p   ad=1.5p   ps=9.48u  pd=9.48u
+xmkn  bsense nbias  gnd    gnd sg13_hv_nmos w=2u   l=8u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmhs  hys    bbad   vin    vin sg13_hv_pmos w=1u   l=0.4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmhp  bsense cgate  hys    vin sg13_hv_pmos w=1u   l=8u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmbe  bsense enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* held low in power-down and while the start-up draws on pbias
-xmbe  bsense enb   gnd gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmbu  bsense sense gnd gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmip  bbad   bsense vin    vin sg13_hv_pmos w=1u   l=0.4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmin  bbad   bsense gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* the weak load puts the trip point just above the NMOS threshold
-xmbn  bgoodb bsense gnd gnd sg13_hv_nmos w=1u l=1u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmbp  bgoodb gnd   vin vin sg13_hv_pmos w=0.3u l=40u   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-
-* Skewed low, because below about 0.7 V of VIN the load above is too weak to
-* lift bgoodb and a balanced inverter let bgood follow VIN.
-xmgn  bgood bgoodb gnd gnd sg13_hv_nmos w=2u   l=0.45u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmgp  bgood bgoodb vin vin sg13_hv_pmos w=0.5u l=1u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* bias lines run to both neighbouring blocks
-xcwpb pbias gnd cparasitic c=40f
-xcwpc pcas  gnd cparasitic c=20f
-xcwnb nbias gnd cparasitic c=40f
-xcwnc ncas  gnd cparasitic c=20f
-xcwe  enb   gnd cparasitic c=20f
-xcwg  bgood gnd cparasitic c=20f
+* bgood = not (enb or sense or bbad). The series pull-up is weak, which keeps
+* bgood low below about 0.7 V of input, where nothing above can hold it.
+xmgp1 bg1    enb    vin    vin sg13_hv_pmos w=2u   l=0.4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmgp2 bg2    sense  bg1    vin sg13_hv_pmos w=2u   l=0.4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmgp3 bgood  bbad   bg2    vin sg13_hv_pmos w=2u   l=0.4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmgn1 bgood  enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmgn2 bgood  sense  gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmgn3 bgood  bbad   gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 .ends talvo_bias

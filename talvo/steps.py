@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from talvo.report import main
-from talvo.transient import crossings, deviation, edge_starts, low_pulses, settling_time, undershoot
+from talvo.transient import (crossings, deviation, edge_starts, low_pulses, overshoot, peak, settling_time,
+                             undershoot)
 from talvo.waveform import MeasurementError, read_table
 
 LOGIC_LEVEL = 0.6      # V, half of the 1.2 V domain
@@ -50,6 +51,11 @@ def measure_steps(folder, kind):
         ]
         figures["undershoot_mv"] = max(drops) * 1e3
         figures["settle_us"] = max(settles) * 1e6
+
+        # load release, 5 to 0.5 mA
+        rises = [overshoot(time, vout, edge, edge + RESPONSE_SPAN, BASELINE_LEAD) for edge in falling]
+        figures["release_overshoot_mv"] = max(rises) * 1e3
+        figures["release_peak_v"] = max(peak(time, vout, edge, edge + RESPONSE_SPAN) for edge in falling)
     else:
         moves = [deviation(time, vout, edge, edge + RESPONSE_SPAN, BASELINE_LEAD) for edge in sorted(rising + falling)]
         figures["deviation_mv"] = max(moves) * 1e3

@@ -62,6 +62,18 @@ def undershoot(time, signal, start, stop, lead=0.0):
     return baseline - float(np.min(inside))
 
 
+def overshoot(time, signal, start, stop, lead=0.0):
+    """Rise of the signal above its value lead seconds before start, within start to stop."""
+    baseline = value_at(time, signal, start - lead)
+    _, inside = window(time, signal, start, stop)
+    return float(np.max(inside)) - baseline
+
+
+def peak(time, signal, start, stop):
+    _, inside = window(time, signal, start, stop)
+    return float(np.max(inside))
+
+
 def deviation(time, signal, start, stop, lead=0.0):
     """Largest excursion either way from the value lead seconds before start."""
     baseline = value_at(time, signal, start - lead)

@@ -57,6 +57,8 @@ def test_load_step_picks_the_deepest_phase(tmp_path, table_writer, depths):
     write_steps(tmp_path, table_writer, depths)
     figures = measure_steps(tmp_path, "load")
     assert figures["undershoot_mv"] == pytest.approx(70.0, rel=1e-3)
+    assert figures["release_overshoot_mv"] == pytest.approx(35.0, rel=1e-3)
+    assert figures["release_peak_v"] == pytest.approx(1.235, abs=1e-4)
     assert figures["ready_falls"] == 0
     assert figures["pg_low_us"] == 0
 
