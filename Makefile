@@ -108,7 +108,7 @@ offset-worst: offset-runs
 # when samples of the regulation or comparator run failed.
 offset-runs: rtl
 	@$(call cross_run,offset_regulation,regulation --corner slow_cold --samples 30)
-	@$(call cross_run,offset_pg,pgthresh_ldo_order --corner slow_cold --samples 30)
+	@$(call cross_run,offset_pg,pgthresh --corner slow_cold --samples 30)
 	@set -e; samples=$$($(PYTHON) -m talvo.crossings samples --config $(CROSS_CONFIG) --runs $(CROSS)); \
 	if [ "$$samples" -eq 0 ]; then \
 	    rm -rf $(CROSS)/offset_steps $(CROSS)/offset_steps.command $(CROSS)/offset_steps.log $(CROSS)/offset_steps.status; \
@@ -126,19 +126,24 @@ LAYOUT     = build/layout
 MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(LAYOUT)/talvo_bias.gds
+layout: $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
 
-# Magic exits 0 after a script error, so its log is checked
-$(LAYOUT)/talvo_bias.gds: layout/core.tcl layout/gds.py
+# One Magic run draws both cells. Magic exits 0 after a script error, so its
+# log is checked.
+$(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds &: layout/core.tcl layout/gds.py
 	rm -rf $(LAYOUT) $(LAYOUT).log
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT).log 2>&1
-	@if grep -q "^Error" $(LAYOUT).log || [ ! -s $@ ]; then \
-	    echo "layout: Magic failed, see $(LAYOUT).log"; rm -f $@; exit 1; \
-	fi
-	$(PYTHON_EXE) layout/gds.py extblock $@
+	@for cell in talvo_bias talvo_ea; do \
+	    if grep -q "^Error" $(LAYOUT).log || [ ! -s $(LAYOUT)/$$cell.gds ]; then \
+	        echo "layout: Magic failed, see $(LAYOUT).log"; rm -f $(LAYOUT)/*.gds; exit 1; \
+	    fi; \
+	done
+	$(PYTHON_EXE) layout/gds.py extblock $(LAYOUT)/talvo_bias.gds
+	$(PYTHON_EXE) layout/gds.py extblock $(LAYOUT)/talvo_ea.gds
 
-layout-png: $(LAYOUT)/talvo_bias.gds
-	$(PYTHON_EXE) layout/gds.py png $< --png doc/plots/talvo_bias_layout.png
+layout-png: $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
+	$(PYTHON_EXE) layout/gds.py png $(LAYOUT)/talvo_bias.gds --png doc/plots/talvo_bias_layout.png
+	$(PYTHON_EXE) layout/gds.py png $(LAYOUT)/talvo_ea.gds --top talvo_ea --png doc/plots/talvo_ea_layout.png
 
 clean:
 	rm -rf build

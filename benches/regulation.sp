@@ -25,7 +25,15 @@ iload vout 0 pwl(0 0 8u 0 9u 1m 12u 1m 13u 2.5m 16u 2.5m 17u 5m 20u 5m)
 .control
 set num_threads=1
 save v(vout)
-tran 10n 20u uic
+* A 5 ns step limit, as in the other whole-circuit decks, because the
+* comparator's trip during the wake-up stalled a 10 ns run in two of 270
+* mismatch runs.
+tran 5n 20u uic
+let tlast = time[length(time) - 1]
+if tlast < 19.99u
+  echo "regulation: the transient stopped at $&tlast s"
+  quit 1
+end
 
 * Each plateau is read over its last 0.5 us and must have stopped moving:
 * the mean of the 0.5 us before that may differ by 0.3 mV at most. A failed

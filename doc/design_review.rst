@@ -117,3 +117,79 @@ The findings and their coverage are listed in the next table.
      - Icarus testbench case with pg high from just before edge 1 to just
        after edge 8 (sequencer_bench), and the planted fault that restores
        the old set condition.
+
+3. Review of the first circuit
+------------------------------
+
+The netlists and runs of the first circuit were read against the plan
+before the amplifier and bias were drawn. The findings and their coverage
+are listed in the next table. R-1, R-2, R-4 and R-5 were binding, and R-3 and
+R-6 were aims for the same amplifier pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-1
+     - The folding sinks had 3.7 times the input pair's gm and the PMOS load
+       7.5 times, so their threshold mismatch set the offset. VOUT had a
+       sigma of 18 mV over 30 samples and fell to 1.1489 V.
+     - serious
+     - Sinks of 80/4 um over 0.2 V of rppd, load over 0.12 V of rppd, local
+       replica cascode biases with decoupling, a 10 uA tail. The output
+       sigma is 2.8 to 3.3 mV over the corners.
+     - regulation bench, output_voltage at three corners, three inputs and
+       30 samples.
+   * - R-2
+     - The regulation bench read the output while the load ramped, and at
+       light load the inductive output impedance added 8.7 mV of lag to a
+       static row.
+     - major
+     - The bench holds 0, 1, 2.5 and 5 mA in turn and reads each load only
+       once it has stopped moving.
+     - regulation bench; old and new figure at typical in the failure notes.
+   * - R-3
+     - VOUT rose to 1.32 V on each 5 to 0.5 mA release at typical, 1.33 V at
+       fast_hot, and no row read it.
+     - major
+     - Cc of 2.7 pF and a 10 uA tail. Eight sizings were tried (Cc of 2 to
+       4 pF, tail of 5 to 10 uA); a larger Cc cut the overshoot further but
+       left 46 degrees of margin at 5 mA.
+     - loadstep bench, project row load_release_peak (1.30 V) at every
+       corner.
+   * - R-4
+     - bgood had no input headroom condition, so on a slow ramp it rose at 38
+       to 83% of the settled reference current. The pcas and ncas outputs
+       drove nothing and cost current.
+     - major
+     - A headroom canary copies the degenerated branch of the beta
+       multiplier, and the K devices got a cascode. The pcas branch and the
+       old share were removed, and ncas is an internal node.
+     - startup bench, project row bgood_on_ramp (0.9) at every corner, with
+       30 samples while designing.
+   * - R-5
+     - The stability bench's operating point at slow_cold came from
+       ngspice's transient fallback, and the AC results rest on it.
+     - minor
+     - Nodesets and iteration options do not change that. The deck runs 3
+       us of transient from each point and stops where VOUT or the gate
+       moves by more than 0.1 mV.
+     - stability bench, op_drift figures at every corner.
+   * - R-6
+     - The closed loop rejected 22.9 dB at 1 MHz (typical, 1.8 V, 5 mA).
+       The pass device's gds and the gate capacitance not tied to VIN each
+       feed about 0.7 mS per volt of ripple, and the amplifier's own input
+       pins add about 11 mV per volt.
+     - major
+     - 0.25 pF of cap_cmim from VIN into the output-side folding node lifts
+       the gate with VIN. More loop gain gave 26 dB, and longer pass devices
+       lost rejection and margin. At 10 MHz and 5 mA the floor is the pass
+       device's gds against the output capacitor (about 28.5 dB).
+     - psr bench, stretch rows at 1 kHz, 100 kHz, 1 MHz and the worst over
+       100 Hz to 10 MHz, at every corner and 1.8 V.
+

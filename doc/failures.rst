@@ -112,7 +112,10 @@ table with its cause and fix.
      - The folding sinks are W/L = 1 N units at 25 uA, whose gm is about 4
        times the input pair's, so their threshold mismatch is gained into
        the input offset.
-     - Open: sink and pair sizing with the corners and mismatch work.
+     - Sinks of 80/4 um over 0.2 V of rppd, which cut their effective gm
+       from 141 to about 80 uS, and a load over 0.12 V of rppd (286 to
+       115 uS), with local replica cascode biases. The output sigma fell
+       from 18 to about 3 mV (2.8 to 3.3 mV over the three corners).
    * - Power-good thresholds miss their 10 mV windows by 0.1 and 0.6 mV in
        one of 30 mismatch samples.
      - Comparator pair and divider matching.
@@ -137,3 +140,79 @@ table with its cause and fix.
        transient from each point and stops where VOUT or the gate moves by
        more than 0.1 mV. At slow_cold the points match the regulation
        bench's settled 0 and 5 mA outputs within 0.01 mV.
+   * - bgood rose before the reference had settled on a slow input ramp, at
+       38% of the settled current at fast_hot.
+     - The flag compared a share of the reference current with a fixed
+       pull-down, which says nothing about the input's headroom.
+     - A headroom canary, a quarter-scale copy of the degenerated branch,
+       whose mirrored current must beat a quarter N unit. Its extra I R drop
+       grows with the reference current, so it asks for more input where the
+       core needs more. bgood now rises at 94 to 98% of the settled current
+       over 30 samples at each corner.
+   * - The reference rose 6% from 1.8 to 3.0 V at fast_hot, so no settled
+       point existed at low input.
+     - The drains of the K devices sat on pbias, which follows VIN.
+     - An NMOS cascode (xm2k) with its gate at ncas on the K devices.
+   * - Canaries that copied the Rc branch, and a comparison of a P copy with
+       an N copy, never flagged.
+     - The degenerated branch is the one that runs out of headroom, while xm4
+       stays saturated at low current.
+     - The canary copies the degenerated branch.
+   * - bgood read high with 0.54 to 0.63 V of input at fast_hot.
+     - The 0.3/40 um sense pull-up lost to leakage and left bsense floating
+       high.
+     - A 0.5/16.7 um pull-up, about 1 uA at typical.
+   * - In some mismatch samples bgood rose only at 2.4 V of input, or 15.5 us
+       after the enable edge at slow_cold.
+     - Canary and comparator devices at 4 um length were too small for the
+       0.91 ratio threshold.
+     - Quarter units at 8 um length, which hold the rise point within about
+       0.1 V over the samples.
+   * - The start-up deck's settled-current check tripped by 8.5% with
+       mismatch.
+     - Its two cases used two bias instances, each with its own mismatch draw.
+     - One instance, with alterparam and reset between the cases.
+   * - The start-up deck printed a bgood ratio of 1.9 with a dead start-up.
+     - The flag rose after the bench kick and the ratio counted the kick's
+       current.
+     - The rise is looked for only before the kick, and a flag that never rose
+       prints 0.
+   * - nbias was shorted to gnd in the first extracted bias layout, and
+       resistors extracted as slivers.
+     - Routing channels were fed from both sides, and the core's guard ring
+       crossed the resistor array.
+     - Each channel is fed from one side, and the ring is drawn around the
+       whole array.
+   * - A resistor of the drawn bias was shorted to the jumper that crossed it.
+     - The generator's head vias put metal2 under the jumper.
+     - Resistors are drawn with vias 0 and contacted from metal1.
+   * - With the first degenerated amplifier the load and sinks sat in triode
+       (0.05 and 0.14 V) and load regulation grew to 10 mV.
+     - The lift resistor of each replica cascode bias sat above the replica
+       diode, so the cascodes' body effect was not copied.
+     - The resistor sits under the replica's source.
+   * - No-load phase margin fell by 5 degrees, to 49.6 degrees at fast_hot,
+       after the sinks and load were degenerated.
+     - The cascode gate nodes became 100 kohm nodes, and the gate swing
+       couples into them through the cascodes' Cgd.
+     - 4 pF on ncasl, 1 pF on pcasl, and a 150 uA divider.
+   * - Supply rejection at 1 MHz fell from 23 to 17 dB with the degenerated
+       amplifier.
+     - pbias follows VIN only to 96% at 1 MHz, so the P unit feeding ncasl
+       injected ripple into a 100 kohm node, which f2 and Cc carried to VOUT.
+     - Decoupling caps on ncasl, pcasl and pbias.
+   * - VOUT rose to 1.33 V on each 5 to 0.5 mA release.
+     - On a release the gate is pulled up only by the Cc current and the 5 uA
+       tail.
+     - Cc of 2.7 pF and a 10 uA tail, which give a peak of 1.296 V at worst
+       (fast_hot).
+   * - Supply rejection at 1 MHz stayed near 25 dB with more loop gain.
+     - The pass device's gds and the gate capacitance not tied to VIN each
+       feed about 0.7 mS per volt of ripple into VOUT.
+     - 0.25 pF of cap_cmim from VIN into f2, which lifts the gate with VIN by
+       that share: 37.8 dB at worst.
+   * - The regulation bench stalled with timestep too small in 2 of 270
+       mismatch runs, while talvo_pg's comparator tripped during the wake-up,
+       and printed zeros.
+     - The 10 ns step limit, twice that of the other whole-circuit decks.
+     - A 5 ns step limit, and the deck stops where the transient ended early.

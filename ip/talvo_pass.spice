@@ -18,8 +18,9 @@ xmp vout gate vin vin sg13_hv_pmos w=600u l=0.4u ng=60
 * ------------------------------------------------------------------------------
 
 * 16 units of 500 ohm (w 4.5 um, 38 um2 each, about 0.3% ratio matching), 8 kohm
-* in all. Its 150 uA keeps the pass gm up at no load, where it sets the second
-* pole gm2 Cc / (Cgate Cout); 100 uA left 53 degrees of margin at fast_hot.
+* in all. Its 150 uA keeps the pass gm up at no load, where gm2 sets the
+* second pole gm2 Cc / (Cgate Cout). At 100 uA the no-load margin at fast_hot
+* was 53 degrees.
 * The lowest unit of the upper half is split at the power-good taps:
 * pg_fall = 6/11 and pg_rise = 10/19 of vout, lengths include both end contacts.
 xrt1 vout t1      gnd rppd w=4.5u l=8.42u b=0

@@ -18,10 +18,9 @@ REGULATION_RUN = "offset_regulation"
 COMPARATOR_RUN = "offset_pg"
 STEPS_RUN = "offset_steps"
 OUTPUT_FIGURE = "regulation.vout_v"
-FALLING_FIGURE = "pgthresh_ldo_order.fall_v"
+FALLING_FIGURE = "pgthresh.fall_v"
 
 # a copied testbench measures the figures of its original
-BENCH_COPIES = {"pgthresh_ldo_order": "pgthresh"}
 
 BENCH_TITLES = {
     "startup": "Bias start-up",
@@ -94,8 +93,7 @@ class Config:
 
     def limits(self, figure):
         """The rows that hold a figure, one for each distinct bound, binding rows first."""
-        bench, _, quantity = figure.rpartition(".")
-        wanted = f"{BENCH_COPIES.get(bench, bench)}.{quantity}".lower()
+        wanted = figure.lower()
         found = {}
         for row in sorted(self.rows.values(), key=lambda row: (row.stretch, bool(row.corners))):
             if row.limited and row.figure.lower() == wanted:
@@ -428,6 +426,14 @@ def crossing_sections(runs, config, root):
         if stray := {value.where.split()[0] for value in run.values} - {name}:
             raise CrossingError(f"run {name} holds values of {', '.join(sorted(stray))}")
 
+    # every crossing must bear the same figures
+    figures = {name: {config.rows[row].figure for row in [value.row for value in run.values]
+                      + [failure.row for failure in run.failures]} for name, run in loaded.items()}
+    every = set().union(*figures.values())
+    for name, found in figures.items():
+        if lacking := sorted(every - found):
+            raise CrossingError(f"run {name} lacks {', '.join(lacking)}, which other crossings have")
+
     text = [heading("1. Crossings", "-")]
     text.append(
         "Talvo regulates 1.20 V from an input of 1.8 to 3.0 V over -40 to 85 C. "
@@ -511,9 +517,8 @@ def offset_section(runs, config, root):
     text.append(
         "ngspice draws the mismatch device by device in the order of the netlist, so a sample number names "
         "the same draw only in testbenches that place the blocks in the same order. The regulation, loadstep "
-        "and linestep testbenches all instantiate talvo_ldo after the same source harness. The pgthresh "
-        "testbench leaves the amplifier out, so the thresholds are read from pgthresh_ldo_order, which "
-        "places the amplifier between the bias and the pass device as talvo_ldo does.\n"
+        "and linestep testbenches all instantiate talvo_ldo after the same source harness, and the pgthresh "
+        "testbench places the bias, amplifier, divider and comparator in the same order.\n"
     )
     text.append("The chosen draws are given in the next table.\n")
     text.append(table(["Draw", "Sample", "Figure", "Value (V)", "Where"], [

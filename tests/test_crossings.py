@@ -65,7 +65,7 @@ def test_report_known_answer(case):
     assert line_of(text, "hot_low", "1.1975")[-3:] == ["function", "schematic", "met"]
 
     assert line_of(text, "largest output error", "sample 2")[3:6] == ["2", "regulation.vout_v", "1.1610"]
-    assert line_of(text, "highest falling threshold", "sample 3")[3:6] == ["3", "pgthresh_ldo_order.fall_v", "1.1085"]
+    assert line_of(text, "highest falling threshold", "sample 3")[3:6] == ["3", "pgthresh.fall_v", "1.1085"]
     assert "run with 3 samples" in text
     binding = line_of(text, "load_undershoot ")
     assert binding[1:4] == ["105.50", "131.00", "99.000"]
@@ -190,3 +190,19 @@ def test_failed_draws_are_written_without_steps(case, capsys):
     assert "no worst draw can be chosen" in text
     line = " ".join(line_of(text, "offset_regulation", "2 of 6 runs"))
     assert "output_voltage" in line and "output still moving at 12u" in line
+
+
+def test_missed_row_is_listed(case):
+    runs = case / "runs"
+    values = runs / "hot_low" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("phase_margin_0ma,hot_low,52.5", "phase_margin_0ma,hot_low,44.0"))
+    log = runs / "hot_low.log"
+    log.write_text(log.read_text().replace("row phase_margin_0ma, met on the schematic: 52.5",
+                                           "row phase_margin_0ma, missed on the schematic: 44"))
+    (runs / "hot_low.status").write_text("1\n")
+    code, out = report(case)
+    assert code == 0
+    text = out.read_text()
+    assert "Every figure met" not in text
+    assert line_of(text, "stability.pm_0ma_deg")[2:4] == ["44.000", "deg"]
+    assert line_of(text, "stability.pm_0ma_deg")[-1] == "missed"

@@ -21,7 +21,7 @@ stretch = true
 
 [[spec]]
 name    = "offset_pg_falling_threshold"
-figure  = "pgthresh_ldo_order.fall_v"
+figure  = "pgthresh.fall_v"
 unit    = "V"
 samples = 30
 corners = ["slow_cold"]
