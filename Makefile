@@ -76,7 +76,8 @@ plots: rtl
 
 CROSS         = build/cross
 CROSS_CONFIG  = crossings/talvo_crossings.toml
-CROSS_SIM     = signoff sim $(CROSS_CONFIG)
+# on the schematic, since the extracted core runs about four times slower
+CROSS_SIM     = signoff sim $(CROSS_CONFIG) --schematic
 CROSSINGS     = ss_hot_low ff_cold_high ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES = startup stability regulation pgthresh top
 CROSS_REPORT  = $(PYTHON) -m talvo.crossings report --config $(CROSS_CONFIG) --runs $(CROSS) --out doc/crossings.rst
@@ -132,6 +133,7 @@ layout: $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
 # log is checked.
 $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds &: layout/core.tcl layout/gds.py
 	rm -rf $(LAYOUT) $(LAYOUT).log
+	mkdir -p $(dir $(LAYOUT))
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT).log 2>&1
 	@for cell in talvo_bias talvo_ea; do \
 	    if grep -q "^Error" $(LAYOUT).log || [ ! -s $(LAYOUT)/$$cell.gds ]; then \

@@ -31,17 +31,8 @@ rout voutsrc vout 10
 * ------------------------------------------------------------------------------
 
 xbias vin 0 en enb bgood pbias nbias talvo_bias
-* The amplifier sits between the bias and the divider as in talvo_ldo, so a
-* sample number draws the same comparator here as in the whole-circuit
-* benches. Its output drives only the gate load below.
-xea   vin 0 en enb bgood vref fb eagate vout pbias nbias talvo_ea
 xpass vin vin vout 0 fb pg_rise pg_fall talvo_pass
 xpg   vin 0 vout en enb bgood vref pg_rise pg_fall pbias pg rst_n talvo_pg
-
-* The pass gate's capacitance, mostly Cgs to VIN, loads the amplifier's
-* output. Left unloaded, that node stalled the solver on the input ramp. It
-* is placed after the comparator to keep the draws in talvo_ldo's order.
-xcgate eagate vin cparasitic c=460f
 
 * next-stage inputs
 cpg  pg    0 10f

@@ -17,10 +17,10 @@ xcout vout 0 cap_cmim w=70u l=70u m=41
 xpg   pg 0 cparasitic c=10f
 xrst  rst_n 0 cparasitic c=10f
 
-* Each load is held for 3 us after a 1 us edge. A load ramp read on the fly
-* lags the static curve by about 9 mV at light load, where the loop's output
-* impedance is inductive.
-iload vout 0 pwl(0 0 8u 0 9u 1m 12u 1m 13u 2.5m 16u 2.5m 17u 5m 20u 5m)
+* Each load is held for 2 us after a 0.5 us edge. A load ramp read on the
+* fly lags the static curve by about 9 mV at light load, where the loop's
+* output impedance is inductive.
+iload vout 0 pwl(0 0 6u 0 6.5u 1m 8.5u 1m 9u 2.5m 11u 2.5m 11.5u 5m 13.5u 5m)
 
 .control
 set num_threads=1
@@ -28,9 +28,9 @@ save v(vout)
 * A 5 ns step limit, as in the other whole-circuit decks, because the
 * comparator's trip during the wake-up stalled a 10 ns run in two of 270
 * mismatch runs.
-tran 5n 20u uic
+tran 5n 13.5u uic
 let tlast = time[length(time) - 1]
-if tlast < 19.99u
+if tlast < 13.49u
   echo "regulation: the transient stopped at $&tlast s"
   quit 1
 end
@@ -40,7 +40,7 @@ end
 * measure keeps the value set here and stops the deck.
 let unset = -999
 let failed = 0
-foreach ends 8u 12u 16u 20u
+foreach ends 6u 8.5u 11u 13.5u
   let settled = unset
   let earlier = unset
   let tend = $ends

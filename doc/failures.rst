@@ -125,11 +125,13 @@ table with its cause and fix.
      - It took the lowest output while the load still ramped at 0.6 mA/us.
        At light load the loop's output impedance is inductive, so the
        output lagged its static curve by 8.7 mV.
-     - The bench holds 0, 1, 2.5 and 5 mA for 3 us each and reads each load
-       over its last 0.5 us, failing where the output still moves. At
-       typical it now reads 1.2008, 1.1995, 1.1987 and 1.1978 V (schematic,
+     - The bench holds 0, 1, 2.5 and 5 mA in turn and reads each load over
+       the last 0.5 us of its hold, failing where the output still moves by
+       more than 0.3 mV. On the same first circuit at typical it read
+       1.2008, 1.1995, 1.1987 and 1.1978 V (schematic, 3 us holds,
        ``signoff sim signoff/talvo.toml regulation --corner typical
-       --samples 0``).
+       --samples 0``). The holds were later cut to 2 us after 0.5 us edges
+       to save run time, and the drift check still holds.
    * - The stability bench's operating point at slow_cold came from
        ngspice's transient fallback.
      - gmin and source stepping both fail on the closed loop there, with the

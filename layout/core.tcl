@@ -439,8 +439,8 @@ set ea_devices {
     xcbn  cmim  51.6  51.6  1   {ncasl  gnd}
     xcbp  cmim  25.8  25.8  1   {pcasl  vin}
     xcpb  cmim  25.8  25.8  1   {pbias  vin}
-    xcc   cmim  42.4  42.4  1   {vout   f2}
-    xcff  cmim  12.9  12.9  1   {f2     vin}
+    xcc   cmim  49.0  49.0  1   {vout   f2}
+    xcff  cmim  17.3  17.3  1   {f2     vin}
     xmri  nmos  1     0.45  1   {enr    enb    gnd    gnd}
     xmrp  pmos  2     0.4   1   {enr    enb    vin    vin}
     xmpe  pmos  2     0.4   1   {gate   enr    vin    vin}

@@ -517,8 +517,9 @@ def offset_section(runs, config, root):
     text.append(
         "ngspice draws the mismatch device by device in the order of the netlist, so a sample number names "
         "the same draw only in testbenches that place the blocks in the same order. The regulation, loadstep "
-        "and linestep testbenches all instantiate talvo_ldo after the same source harness, and the pgthresh "
-        "testbench places the bias, amplifier, divider and comparator in the same order.\n"
+        "and linestep testbenches all instantiate talvo_ldo after the same source harness. talvo_ldo places "
+        "its amplifier last, so the pgthresh testbench, which draws the bias, divider and comparator in the "
+        "same order and leaves the amplifier out, draws the same comparator for the same sample.\n"
     )
     text.append("The chosen draws are given in the next table.\n")
     text.append(table(["Draw", "Sample", "Figure", "Value (V)", "Where"], [
