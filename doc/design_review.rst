@@ -71,8 +71,9 @@ The findings and their coverage are listed in the next table.
      - Undershoot target 50 mV, line-step target 40 mV, thresholds within
        10 mV, comparator delay below 0.2 us, pg pulse below 0.8 us.
      - loadstep and linestep at four clock phases printing pg_low_us and
-       ready_falls; pgthresh bench; open: slow_cold run with worst-case
-       offsets.
+       ready_falls; pgthresh bench; the worst-offset run of the crossings
+       document (loadstep and linestep at slow_cold with the samples of the
+       largest output error and the highest falling threshold).
    * - DR-7
      - On a slow input ramp with EN tied high, the arm latch and the
        sequencer could power up set, holding READY high below 1.14 V.
@@ -95,7 +96,8 @@ The findings and their coverage are listed in the next table.
        check.
      - none
      - Not a fault, since only the models configuration carries locked rows.
-     - open: signoff run of the core configuration once drawn.
+     - signoff run of the core configuration (talvo_core), which includes no
+       locked limits file and passes.
    * - C-1
      - No bench measured the power-good thresholds or made pg fall, so a
        comparator that falls at 0.90 V, or a rising threshold lifted above
@@ -157,11 +159,16 @@ R-6 were aims for the same amplifier pass.
      - VOUT rose to 1.32 V on each 5 to 0.5 mA release at typical, 1.33 V at
        fast_hot, and no row read it.
      - major
-     - Cc of 2.7 pF and a 10 uA tail. Eight sizings were tried (Cc of 2 to
-       4 pF, tail of 5 to 10 uA); a larger Cc cut the overshoot further but
-       left 46 degrees of margin at 5 mA.
+     - A 10 uA tail and Cc of 3.6 pF. Eight sizings were tried on the
+       schematic (Cc of 2 to 4 pF, tail of 5 to 10 uA), where 2.7 pF gave a
+       peak of 1.296 V. The drawn core's wiring added about 10 mV, and three
+       attempts on the extracted core gave 1.3145 V (Cc 2.7 pF), 1.3148 V
+       (the same with 0.45 pF of feed-forward) and 1.3055 V (Cc 3.2 pF)
+       before 3.6 pF gave 1.2993 V at fast_hot. The price is the 5 mA phase
+       margin, 50.5 degrees at slow_cold against the 55-degree design
+       target.
      - loadstep bench, project row load_release_peak (1.30 V) at every
-       corner.
+       corner, on the extracted core.
    * - R-4
      - bgood had no input headroom condition, so on a slow ramp it rose at 38
        to 83% of the settled reference current. The pcas and ncas outputs
@@ -186,10 +193,13 @@ R-6 were aims for the same amplifier pass.
        feed about 0.7 mS per volt of ripple, and the amplifier's own input
        pins add about 11 mV per volt.
      - major
-     - 0.25 pF of cap_cmim from VIN into the output-side folding node lifts
-       the gate with VIN. More loop gain gave 26 dB, and longer pass devices
-       lost rejection and margin. At 10 MHz and 5 mA the floor is the pass
-       device's gds against the output capacitor (about 28.5 dB).
+     - A cap_cmim from VIN into the output-side folding node lifts the gate
+       with VIN. On the schematic 0.25 pF gave 37.8 dB at worst, but the
+       drawn core's wiring adds about 70 fF from the gate to gnd and left
+       28 dB, so it is 0.45 pF. More loop gain gave 26 dB, and longer pass
+       devices lost rejection and margin. At 10 MHz and 5 mA the floor is
+       the pass device's gds against the output capacitor, and near the
+       crossover at no load the loop's own peaking sets the worst point, so
+       the sweep's lowest figure stays below 30 dB.
      - psr bench, stretch rows at 1 kHz, 100 kHz, 1 MHz and the worst over
-       100 Hz to 10 MHz, at every corner and 1.8 V.
-
+       100 Hz to 10 MHz, at every corner and 1.8 V, on the extracted core.

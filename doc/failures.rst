@@ -218,3 +218,44 @@ table with its cause and fix.
        and printed zeros.
      - The 10 ns step limit, twice that of the other whole-circuit decks.
      - A 5 ns step limit, and the deck stops where the transient ended early.
+   * - With the drawn core in place the rejection at 1 MHz fell from 44.7 to
+       27.9 dB at typical, and the release peak rose from 1.288 to 1.306 V
+       (1.3145 V at fast_hot).
+     - The extracted wiring puts about 70 fF from the gate to gnd and 100 fF
+       from each folding node to gnd, against 20 fF of estimated load, so the
+       gate follows VIN less and is pulled up more slowly on a release.
+     - The feed-forward cap was raised from 0.25 to 0.45 pF and Cc from 2.7 to
+       3.6 pF, with the drawing redrawn from the same size table.
+   * - The extracted core made every whole-circuit run about four times slower
+       (54 against 13 s for a regulation run).
+     - The drawing splits each wide device into its fingers and each resistor
+       into segments, and every finger is its own PSP instance in the
+       extracted netlist.
+     - The regulation bench holds each load for 2 us after 0.5 us edges, and
+       the crossings run on the schematic. The drawing is kept finger by
+       finger for the centroid and the interdigitation.
+   * - make layout failed in a fresh clone with 'cannot create
+       build/layout.log'.
+     - The recipe wrote its log before anything had made build/.
+     - The recipe makes the folder first.
+   * - The planted start-up fault would not have been caught once the bias was
+       drawn.
+     - The patch changed only the schematic, while the benches simulate the
+       extracted layout.
+     - The patch makes the same slip in the layout script, and its entry
+       rebuilds the layout.
+   * - A sample number drew a different comparator in the pgthresh bench than
+       in the whole-circuit benches, so the worst-offset run could not pick
+       the comparator's worst sample there.
+     - ngspice draws mismatch device by device in netlist order, and talvo_ldo
+       placed the amplifier between the bias and the divider, which pgthresh
+       leaves out.
+     - talvo_ldo places the amplifier last. A comparator input device's delvto
+       at slow_cold, seed 16, reads 0.000357 in both orders now.
+   * - With the amplifier added to pgthresh, one slow_cold sample stopped with
+       timestep too small at the rising trip, and the bench ran four times
+       slower once drawn.
+     - Not analysed further. The amplifier ran open loop there, into a
+       stand-in for the pass gate, only to align the draws.
+     - pgthresh keeps its blocks without the amplifier, and talvo_ldo's order
+       keeps the draws aligned.

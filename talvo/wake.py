@@ -62,15 +62,17 @@ def measure_brownout(folder):
     time, vout = table["scale"], table["v(vout)"]
     margin = table["v(ready)"] - 0.5 * vout
 
-    # The sag is read from READY's first rise on, which leaves out the supply's
-    # power-up. EN follows the sagging input, so its fall is read against half
-    # the input.
+    # The sag and the enable fall are read from READY's first rise on, which
+    # leaves out the supply's power-up, where EN and the input both start at
+    # zero. EN follows the sagging input, so its fall is read against half the
+    # input.
     ready_rises = crossings(time, margin, 0.25 * np.max(vout), +1)
     if not ready_rises:
         raise MeasurementError("READY never rose")
     sag_starts = edge_starts(time, table["v(stim)"], -1, after=ready_rises[0])
     sag_ends = edge_starts(time, table["v(stim)"], +1, after=ready_rises[0])
-    enable_falls = crossings(time, table["v(en)"] - 0.5 * table["v(stim)"], 0.0, -1)
+    enable_falls = [moment for moment in crossings(time, table["v(en)"] - 0.5 * table["v(stim)"], 0.0, -1)
+                    if moment > ready_rises[0]]
     if len(sag_starts) != 1 or len(sag_ends) != 1 or len(enable_falls) != 1:
         raise MeasurementError("expected one sag and one enable fall after READY rose")
     sag_start, sag_end, enable_fall = sag_starts[0], sag_ends[0], enable_falls[0]

@@ -179,10 +179,11 @@ def test_stability_fails_without_the_current_run(tmp_path, table_writer):
         measure_stability(tmp_path)
 
 
-def write_brownout(folder, writer, ready_rises, ready_falls):
+def write_brownout(folder, writer, ready_rises, ready_falls, enable_start=0.0):
     time = np.linspace(0, 36e-6, 36001)
     stimulus = np.interp(time, [0, 0.2e-6, 14e-6, 14.1e-6, 20e-6, 20.1e-6, 36e-6], [0, 2.4, 2.4, 1.15, 1.15, 2.4, 2.4])
     enable = stimulus * np.interp(time, [0, 1e-6, 1.01e-6, 34e-6, 34.01e-6, 36e-6], [0, 0, 1, 1, 0, 0])
+    enable[0] = enable_start
     vout = np.where((time > 14.5e-6) & (time < 20.5e-6), 1.0, 1.2)
     ready = logic(time, ready_rises, ready_falls) * vout / 1.2
     writer(folder / "brownout.txt", "time", time,
@@ -193,6 +194,13 @@ def test_brownout_figures(tmp_path, table_writer):
     write_brownout(tmp_path, table_writer, [11e-6, 30e-6], [16.2e-6, 34.05e-6])
     figures = measure_brownout(tmp_path)
     assert figures == pytest.approx({"ready_in_sag": 0.0, "ready_recovered": 1.0, "en_clear_us": 0.045}, abs=2e-3)
+
+
+def test_brownout_ignores_enable_before_ready(tmp_path, table_writer):
+    # EN a few microvolts above half the input at time zero, as a solver leaves it
+    write_brownout(tmp_path, table_writer, [11e-6, 30e-6], [16.2e-6, 34.05e-6], enable_start=1e-6)
+    figures = measure_brownout(tmp_path)
+    assert figures["en_clear_us"] == pytest.approx(0.045, abs=2e-3)
 
 
 def test_brownout_flags_ready_held_through_the_sag(tmp_path, table_writer):
