@@ -19,8 +19,9 @@ xrst  rst_n 0 cparasitic c=10f
 
 * Each load is held for 2 us after a 0.5 us edge. A load ramp read on the
 * fly lags the static curve by about 9 mV at light load, where the loop's
-* output impedance is inductive.
-iload vout 0 pwl(0 0 6u 0 6.5u 1m 8.5u 1m 9u 2.5m 11u 2.5m 11.5u 5m 13.5u 5m)
+* output impedance is inductive. The first hold runs to 10 us, because at
+* slow_cold some mismatch samples still ramp up 5.5 us after the enable edge.
+iload vout 0 pwl(0 0 10u 0 10.5u 1m 12.5u 1m 13u 2.5m 15u 2.5m 15.5u 5m 17.5u 5m)
 
 .control
 set num_threads=1
@@ -28,9 +29,9 @@ save v(vout)
 * A 5 ns step limit, as in the other whole-circuit decks, because the
 * comparator's trip during the wake-up stalled a 10 ns run in two of 270
 * mismatch runs.
-tran 5n 13.5u uic
+tran 5n 17.5u uic
 let tlast = time[length(time) - 1]
-if tlast < 13.49u
+if tlast < 17.49u
   echo "regulation: the transient stopped at $&tlast s"
   quit 1
 end
@@ -40,7 +41,7 @@ end
 * measure keeps the value set here and stops the deck.
 let unset = -999
 let failed = 0
-foreach ends 6u 8.5u 11u 13.5u
+foreach ends 10u 12.5u 15u 17.5u
   let settled = unset
   let earlier = unset
   let tend = $ends

@@ -16,9 +16,15 @@ source-gate voltage below VIN and follows each dip (supply-referenced gate
 drive). Cascode compensation keeps the loop fast for load steps.
 
 Every analog block is a hand-written sg13_hv transistor netlist in ``ip/``.
-The sequencer is SystemVerilog in ``rtl/`` and runs in the top-level benches
-through ngspice's d_cosim with Icarus. READY leaves through a kit buffer
-(sg13g2_buf_1) powered from VOUT.
+The bias and the error amplifier are drawn by a Magic script
+(``layout/core.tcl``) from the kit's device generators, and every bench
+simulates their extracted layouts in place. The amplifier's input pair is
+common-centroid (ABBA over BAAB) with dummies in its own guarded n-well, and
+its sinks, cascodes and load are interdigitated with dummies. The pass device
+and the power-good block are simulated from their schematics with estimated
+wire loads. The sequencer is SystemVerilog in ``rtl/`` and runs in the
+top-level benches through ngspice's d_cosim with Icarus. READY leaves through
+a kit buffer (sg13g2_buf_1) powered from VOUT.
 
 2. Pins
 -------
@@ -40,24 +46,37 @@ READY out    VOUT     High once VOUT has been good for 8 clocks
 3. Blocks
 ---------
 
-The blocks and their input currents at typical are given in the next table,
-from the schematic. The bias current is from the startup bench and the
-divider's from its 12 kohm at 1.2 V. The amplifier and the power-good block
-share the rest of the 177.5 uA that the iq bench measures with no load.
+The blocks and their input currents at typical are given in the next table.
+The bias current is from the startup bench (extracted bias) and the divider's
+from its 8 kohm at 1.2 V. The amplifier and the power-good block share the
+rest of the quiescent current that the iq bench measures with no load
+(section 5).
 
 =========== ============================================================ ===========
 Block       Function                                                     VIN current
 =========== ============================================================ ===========
-talvo_bias  5 uA beta multiplier in rppd with start-up, EN inverter,     14.4 uA
-            bias-good flag, power-down switches
-talvo_ea    PMOS-input folded cascode, VIN-referenced PMOS cascode       63 uA with
-            load, 2 pF cascode compensation to VOUT                      talvo_pg
-talvo_pass  600/0.4 um PMOS pass device, 12 kohm rppd divider with       100 uA
+talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    13.6 uA
+            devices, EN inverter, headroom-checked bias-good flag,
+            power-down switches (drawn, 13,302 um2)
+talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 72 uA
+            load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
+            compensation to VOUT, 0.45 pF VIN feed-forward (drawn,       talvo_pg
+            50,609 um2)
+talvo_pass  600/0.4 um PMOS pass device, 8 kohm rppd divider with        150 uA
             taps fb, pg_rise and pg_fall
 talvo_pg    comparator of VREF against the tap its output selects,       see above
             reset-dominant arm latch, VOUT-powered outputs
 talvo_seq   wake-up sequencer (SystemVerilog), VOUT domain               from VOUT
 =========== ============================================================ ===========
+
+The drawn blocks pass the kit's DRC deck with no error and match their
+schematics in LVS, in the run ``signoff run signoff/talvo_core.toml``, which
+also holds each drawn block to a row of its own (section 5). Their layouts
+are shown below.
+
+.. image:: plots/talvo_bias_layout.png
+
+.. image:: plots/talvo_ea_layout.png
 
 4. Operation
 ------------
@@ -148,10 +167,11 @@ Reset test from a wrong power-up state (Icarus)  0                  0           
 6. Typical curves
 -----------------
 
-The curves below are from the schematic at the typical corner, made by
-``make plots`` (``talvo/plots.py``). At 1.8 V the load step dips the output
-by 117 mV and it settles within 1% in 0.34 us. The loop crosses 0 dB at
-2.4 MHz with 56.7 degrees of margin at no load.
+The curves below are from the typical corner with the drawn core in place,
+made by ``make plots`` (``talvo/plots.py``). At 1.8 V the load step dips the
+output by 83 mV, it settles within 1% in 0.32 us, and each release peaks at
+1.291 V. The loop crosses 0 dB at 3.9 MHz with 63.9 degrees of margin at no
+load.
 
 .. image:: plots/loadstep.png
 
@@ -175,7 +195,9 @@ VOUT  300 pF of cap_cmim, resistor or current-sink load
 READY sg13g2_buf_1 from VOUT into 20 fF
 ===== ==========================================================
 
-The sequencer runs in Icarus through ngspice's d_cosim with ideal bridges at
+Every simulation carries a 1 Tohm shunt on each node (ngspice's rshunt), which
+cured solver stalls with the extracted core and moves no figure by more than
+0.2 mV. The sequencer runs in Icarus through ngspice's d_cosim with ideal bridges at
 its three inputs and its output, which is the only ideal element in the
 top-level benches. The transient benches start from zero with VIN ramped up
 in 0.2 us, because the power-down operating point can fail at slow_cold. The

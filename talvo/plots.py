@@ -35,7 +35,7 @@ def plot_loadstep(folder, path):
     bottom.set_ylabel("load (mA)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Load step 0.5 to 5 mA, 100 ns edges, VIN 1.8 V, typical (schematic)")
+    top.set_title("Load step 0.5 to 5 mA, 100 ns edges, VIN 1.8 V, typical (extracted core)")
     save(figure, path)
 
 
@@ -50,7 +50,7 @@ def plot_wake(folders, path):
     axis.set_ylabel("V")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Wake-up from the enable edge at 1 us, VIN 2.4 V, typical (schematic)")
+    axis.set_title("Wake-up from the enable edge at 1 us, VIN 2.4 V, typical (extracted core)")
     save(figure, path)
 
 
@@ -73,7 +73,7 @@ def plot_loop(folder, path):
     magnitude.legend()
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
-    magnitude.set_title("Loop gain at the pass gate, VIN 2.4 V, typical (schematic)")
+    magnitude.set_title("Loop gain at the pass gate, VIN 2.4 V, typical (extracted core)")
     save(figure, path)
 
 

@@ -12,15 +12,20 @@ holds (supply-referenced gate drive).
  VIN ─┬──────────────┬──────────────────┬───────────────────┐
       │              │                  │                   │
  EN ─►├─ talvo_bias ─┼─ pbias nbias ───►├─ talvo_ea ─ gate ►├─ talvo_pass ─┬─► VOUT 1.20 V
-      │  beta mult.  │  enb bgood       │  folded cascode   │  PMOS 600/0.4 │   300 pF
+      │  [drawn]     │  enb bgood       │  [drawn]          │  PMOS 600/0.4 │   300 pF
+      │  beta mult.  │                  │  folded cascode   │  rppd divider │
       │  + start-up  │                  │  Cc to VOUT ◄─────┼── fb          │
-      │              │        VREF ────►│                   │  rppd divider │
-      │              │        0.6 V     │                   │  pg taps      │
+      │  + headroom  │        VREF ────►│  VIN feed-forward │  pg taps      │
+      │    flag      │        0.6 V     │                   │               │
       │              └─────────────────►├─ talvo_pg ◄───────┘               │
       │                                 │  comparator, arm latch ──► pg, rst_n
       │                                                                     │
  CLK 1 MHz ───────────────────────────────► talvo_seq (SystemVerilog) ──────┴─► READY
 ```
+
+talvo_bias and talvo_ea are drawn by `layout/core.tcl` and simulated from
+their extracted layouts in every bench. talvo_pass and talvo_pg are still
+simulated from their schematics, with estimated wire loads.
 
 ## Results
 
