@@ -58,7 +58,7 @@ Block       Function                                                     VIN cur
 talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    13.6 uA
             devices, EN inverter, headroom-checked bias-good flag,
             power-down switches (drawn, 13,302 um2)
-talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 72 uA
+talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 69 uA
             load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
             compensation to VOUT, 0.45 pF VIN feed-forward (drawn,       talvo_pg
             50,609 um2)
@@ -110,58 +110,87 @@ ready      0      1 when the next count is 8 and pg is 1; 0 when pg_s
 
 The next table gives the worst figure of each row of the specification over
 the corners typical (tt, 27 C, 2.4 V), slow_cold (ss, -40 C, 1.8 V, resistors
-and capacitors wcs) and fast_hot (ff, 85 C, 3.0 V, bcs). Every figure is from
-the schematic, with estimated wire loads and junction areas, in the run
-``signoff run signoff/talvo.toml`` (verdict SIGNOFF OPEN). No layout has been
-drawn or extracted.
+and capacitors wcs) and fast_hot (ff, 85 C, 3.0 V, bcs), in the run
+``signoff run signoff/talvo.toml`` (verdict SIGNOFF OPEN). In that run the bias
+and the amplifier are simulated from their extracted layouts, and the pass
+device and the power-good block from their schematics with junction areas and
+estimated wire loads.
 
 ================================================ ================== ============ =================== =========
 Parameter                                        Limit              Worst        Where               Status
 ================================================ ================== ============ =================== =========
-Output voltage, 0 to 5 mA, VIN 1.8/2.4/3.0 V,    1.164 to 1.236 V   1.1489 V     typical, 1.8 V,     missed
-30 mismatch samples                                                 1.2499 V     sample 16; fast_hot
-Output with sequencer after wake-up, 5 mA        1.164 to 1.236 V   1.1975 V     slow_cold           met
-Load-step undershoot, 0.5 to 5 mA, VIN 1.8 V     at most 200 mV     127.5 mV     fast_hot            met
-Load-step undershoot (stretch)                   at most 120 mV     127.5 mV     fast_hot            missed
-Load-step settling to 1%                         at most 1 us       0.37 us      slow_cold           met
+Output voltage, 0 to 5 mA, VIN 1.8/2.4/3.0 V,    1.164 to 1.236 V   1.1950 to    fast_hot, 1.8 V,    met
+30 mismatch samples                                                 1.2074 V     samples 26 and 22
+Output with sequencer after wake-up, 5 mA        1.164 to 1.236 V   1.1996 V     slow_cold           met
+Load-step undershoot, 0.5 to 5 mA, VIN 1.8 V     at most 200 mV     90.5 mV      fast_hot            met
+Load-step undershoot (stretch)                   at most 120 mV     90.5 mV      fast_hot            met
+Load-step settling to 1%                         at most 1 us       0.35 us      slow_cold           met
 READY falls over load steps, four clock phases   0                  0            all                 met
-Phase margin at no load                          at least 45 deg    53.4 deg     fast_hot            met
-Phase margin at 5 mA                             at least 45 deg    68.7 deg     slow_cold           met
-Line step 1.8 to 2.4 V, 5 mA                     at most 80 mV      62.5 mV      slow_cold           met
+Phase margin at no load                          at least 45 deg    62.2 deg     fast_hot            met
+Phase margin at 5 mA                             at least 45 deg    50.5 deg     slow_cold           met
+Line step 1.8 to 2.4 V, 5 mA                     at most 80 mV      14.3 mV      slow_cold           met
 READY falls over line steps, four clock phases   0                  0            all                 met
-Wake-up settling to 2%                           at most 5 us       1.75 us      slow_cold, 5 mA     met
-Wake-up to READY                                 at most 15 us      10.01 us     slow_cold           met
-Wake-up overshoot                                below 1.30 V       1.210 V      fast_hot, no load   met
+Wake-up settling to 2%                           at most 5 us       3.63 us      slow_cold, 5 mA     met
+Wake-up to READY                                 at most 15 us      12.01 us     slow_cold           met
+Wake-up overshoot                                below 1.30 V       1.203 V      fast_hot, no load   met
 Bias start-up current ratio                      at least 0.9       1.00         all                 met
-Quiescent current                                at most 350 uA     177.5 uA     typical             met
-Power-down current                               at most 2 uA       0.013 uA     fast_hot            met
+Quiescent current                                at most 350 uA     232.3 uA     typical             met
+Power-down current                               at most 2 uA       0.020 uA     fast_hot            met
 Sequencer testbench failures (Icarus)            0                  0                                met
 Unknown outputs after reset (Icarus)             0                  0                                met
 ================================================ ================== ============ =================== =========
 
-The model rows (agreement with the transistors, supply rejection) and the
-sequencer's OpenROAD rows (routing, slack) have no bench yet.
+The model rows (agreement with the transistors, supply rejection from the
+model) and the sequencer's OpenROAD rows (routing, slack) have no bench yet.
 
 The project's own rows, from the same run, are given in the next table.
 
 ================================================ ================== ============ =================== =========
 Parameter                                        Limit              Worst        Where               Status
 ================================================ ================== ============ =================== =========
-Power-good rising threshold, 30 samples          1.13 to 1.15 V     1.1323 to    slow_cold           met
-                                                                    1.1484 V
-Power-good falling threshold, 30 samples         1.09 to 1.11 V     1.0912 to    slow_cold           met
-                                                                    1.1064 V
-Power-good delay at 5 mV overdrive               at most 0.2 us     0.148 us     slow_cold           met
-Longest pg low pulse over the load steps         at most 0.8 us     0.105 us     fast_hot            met
+Power-good rising threshold, 30 samples          1.13 to 1.15 V     1.1338 to    fast_hot,           met
+                                                                    1.1473 V     slow_cold
+Power-good falling threshold, 30 samples         1.09 to 1.11 V     1.0935 to    slow_cold,          met
+                                                                    1.1058 V     fast_hot
+Power-good delay at 5 mV overdrive               at most 0.2 us     0.159 us     slow_cold           met
+Output peak after a 5 to 0.5 mA release          below 1.30 V       1.2993 V     fast_hot            met
+Longest pg low pulse over the load steps         at most 0.8 us     0            all                 met
 Longest pg low pulse over the line steps         at most 0.8 us     0            all                 met
 READY early on a 20 us input ramp                0                  0            all                 met
-Output peak on the input ramp                    below 1.30 V       1.218 V      fast_hot            met
+Output peak on the input ramp                    below 1.30 V       1.201 V      fast_hot            met
 READY high after 6 us at VIN 1.15 V              0                  0            all                 met
 READY back after the sag                         1                  1            all                 met
-EN fall to READY low                             at most 0.2 us     0.0074 us    slow_cold           met
+EN fall to READY low                             at most 0.2 us     0.011 us     slow_cold           met
+Reference share when bgood rises on a slow       at least 0.9       0.0000039    slow_cold           missed
+input ramp
 enb over VIN with EN low                         at least 0.95      1.00         fast_hot            met
-READY high after the whole-circuit run           at least 0.6 V     1.1975 V     slow_cold           met
+READY high after the whole-circuit run           at least 0.6 V     1.1996 V     slow_cold           met
 Reset test from a wrong power-up state (Icarus)  0                  0                                met
+Supply rejection at 1 kHz, VIN 1.8 V (stretch)   at least 30 dB     71.4 dB      fast_hot            met
+Supply rejection at 100 kHz (stretch)            at least 30 dB     46.0 dB      slow_cold           met
+Supply rejection at 1 MHz (stretch)              at least 30 dB     29.9 dB      fast_hot            missed
+Worst supply rejection, 100 Hz to 10 MHz         at least 30 dB     22.9 dB      slow_cold           missed
+(stretch)
+================================================ ================== ============ =================== =========
+
+The bias-good row is missed on the extracted bias at slow_cold. Below about
+1.0 V of input, before the reference starts, every device of bgood's gate is
+below threshold and bgood floats up to half the input. It falls as soon as
+the bias starts and rises again at 1.51 V with the reference settled. The
+figure reads the first moment bgood stands above half the input, so it
+counts the float. A low-input hold on bgood is not yet built, and the row
+stands in ``signoff/pending``.
+
+The drawn blocks are held to rows of their own in ``signoff run
+signoff/talvo_core.toml`` (extracted), given in the next table.
+
+================================================ ================== ============ =================== =========
+Parameter                                        Limit              Worst        Where               Status
+================================================ ================== ============ =================== =========
+Bias reference current into a P unit             3.0 to 8.0 uA      3.56 to      slow_cold,          met
+                                                                    6.89 uA      fast_hot
+bgood over VIN at the end of the run             at least 0.9       1.00         all                 met
+Amplifier DC gain, fb to gate                    at least 55 dB     64.3 dB      slow_cold           met
 ================================================ ================== ============ =================== =========
 
 6. Typical curves
@@ -197,8 +226,8 @@ READY sg13g2_buf_1 from VOUT into 20 fF
 
 Every simulation carries a 1 Tohm shunt on each node (ngspice's rshunt), which
 cured solver stalls with the extracted core and moves no figure by more than
-0.2 mV. The sequencer runs in Icarus through ngspice's d_cosim with ideal bridges at
-its three inputs and its output, which is the only ideal element in the
+0.2 mV. The sequencer runs in Icarus through ngspice's d_cosim with ideal
+bridges at its three inputs and its output, which is the only ideal element in the
 top-level benches. The transient benches start from zero with VIN ramped up
 in 0.2 us, because the power-down operating point can fail at slow_cold. The
 stability bench breaks the loop at the pass gate with Middlebrook's voltage
@@ -207,9 +236,11 @@ and current injections and reads the margin at the last 0 dB crossing.
 8. Open items
 -------------
 
-The output voltage misses its window with mismatch (sigma about 19 mV at
-VOUT), because the folding sinks of the amplifier gain their mismatch into
-the input offset. The load-step undershoot is 105 to 127 mV, above the 50 mV
-design target, so the load step trips pg for about 0.1 us, which READY
-rides through. Every open item is listed with its reason in
-``signoff/pending``.
+The Verilog-A model, its agreement row and its supply-rejection record, the
+sequencer's OpenROAD flow, the model's planted fault, and the arm-latch
+state on the input ramp are not built yet. bgood's low-input float misses
+its row at slow_cold (section 5). The supply rejection misses its 30 dB
+stretch aim at 1 MHz at fast_hot by 0.14 dB and over the whole sweep, where
+the pass device's gds against the output capacitor (at 10 MHz) and the
+loop's peaking near its crossover set the worst points. Every open item is
+listed with its reason in ``signoff/pending``.

@@ -143,8 +143,9 @@ R-6 were aims for the same amplifier pass.
        sigma of 18 mV over 30 samples and fell to 1.1489 V.
      - serious
      - Sinks of 80/4 um over 0.2 V of rppd, load over 0.12 V of rppd, local
-       replica cascode biases with decoupling, a 10 uA tail. The output
-       sigma is 2.8 to 3.3 mV over the corners.
+       replica cascode biases with decoupling, a 10 uA tail. With the drawn
+       core the settled outputs of each corner spread with a sigma of 2.3 to
+       2.6 mV, from 1.1950 to 1.2074 V.
      - regulation bench, output_voltage at three corners, three inputs and
        30 samples.
    * - R-2
@@ -177,8 +178,10 @@ R-6 were aims for the same amplifier pass.
      - A headroom canary copies the degenerated branch of the beta
        multiplier, and the K devices got a cascode. The pcas branch and the
        old share were removed, and ncas is an internal node.
-     - startup bench, project row bgood_on_ramp (0.9) at every corner, with
-       30 samples while designing.
+     - startup bench, project row bgood_on_ramp (0.9) at every corner. Met
+       on the schematic at every corner with 30 samples. On the extracted
+       bias at slow_cold bgood floats to half the input below 1.0 V, before
+       the reference starts, and the row is open.
    * - R-5
      - The stability bench's operating point at slow_cold came from
        ngspice's transient fallback, and the AC results rest on it.
@@ -186,7 +189,7 @@ R-6 were aims for the same amplifier pass.
      - Nodesets and iteration options do not change that. The deck runs 3
        us of transient from each point and stops where VOUT or the gate
        moves by more than 0.1 mV.
-     - stability bench, op_drift figures at every corner.
+     - stability and psr benches, op_drift check at every corner.
    * - R-6
      - The closed loop rejected 22.9 dB at 1 MHz (typical, 1.8 V, 5 mA).
        The pass device's gds and the gate capacitance not tied to VIN each

@@ -119,7 +119,9 @@ table with its cause and fix.
    * - Power-good thresholds miss their 10 mV windows by 0.1 and 0.6 mV in
        one of 30 mismatch samples.
      - Comparator pair and divider matching.
-     - Open: with the corners and mismatch work.
+     - No change was made for it. In the sign-off run with the drawn core
+       both thresholds meet their windows at every corner with 30 samples
+       (1.1338 to 1.1473 V rising, 1.0935 to 1.1058 V falling).
    * - The regulation bench read 1.1891 V at typical, where the operating
        point at 5 mA is 1.1978 V.
      - It took the lowest output while the load still ramped at 0.6 mA/us.
@@ -131,7 +133,7 @@ table with its cause and fix.
        1.2008, 1.1995, 1.1987 and 1.1978 V (schematic, 3 us holds,
        ``signoff sim signoff/talvo.toml regulation --corner typical
        --samples 0``). The holds were later cut to 2 us after 0.5 us edges
-       to save run time, and the drift check still holds.
+       to save run time, with the first hold running to 10 us.
    * - The stability bench's operating point at slow_cold came from
        ngspice's transient fallback.
      - gmin and source stepping both fail on the closed loop there, with the
@@ -259,3 +261,16 @@ table with its cause and fix.
        stand-in for the pass gate, only to align the draws.
      - pgthresh keeps its blocks without the amplifier, and talvo_ldo's order
        keeps the draws aligned.
+   * - The regulation bench stopped in 3 of 270 runs at slow_cold with the
+       output still moving at the end of the first hold (up to 131 mV in
+       0.5 us, sample 20).
+     - With Cc of 3.6 pF and the drawn core the wake-up ramp is slower, and
+       some mismatch samples still ramp 5.5 us after the enable edge.
+     - The first hold runs to 10 us. The three runs then settle and read
+       1.2003 to 1.2056 V at no load.
+   * - 4 of 90 power-good runs stalled with timestep too small near the
+       rising trip, with the 1 Tohm shunt in place.
+     - The drawn bias's extracted netlist and the 100 ns step limit of the
+       290 us sweep.
+     - A 50 ns step limit on the sweep, with which all four runs complete.
+
