@@ -47,9 +47,9 @@ rload vout 0 1T
 * pseudo-transient homotopy, which ends in an ordinary Newton solution of the
 * DC equations. Nodesets and iteration options were tried and do not change
 * that. A transient of 3 us is therefore run from each point, and a point
-* from which VOUT or the gate moves by more than 0.1 mV stops the deck. At
-* slow_cold the points equal the settled loads of the regulation bench
-* within 0.01 mV.
+* from which VOUT or the gate moves by more than 0.1 mV stops the deck. On
+* the first circuit at slow_cold the points equalled the settled loads of
+* the regulation bench within 0.01 mV.
 .control
 set num_threads=1
 set wr_singlescale
