@@ -40,7 +40,6 @@ end
 * the mean of the 0.5 us before that may differ by 0.3 mV at most. A failed
 * measure keeps the value set here and stops the deck.
 let unset = -999
-let failed = 0
 foreach ends 10u 12.5u 15u 17.5u
   let settled = unset
   let earlier = unset
