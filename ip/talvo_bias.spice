@@ -163,4 +163,10 @@ xmgn1 bgood  enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  p
 xmgn2 bgood  sense  gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmgn3 bgood  bbad   gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
+* Low-input hold. Below about 1 V of input at -40 C every gate of the NOR sits
+* under threshold and bgood floated up to half the input on the extracted
+* bias. This long device has the whole input on its gate, so it wins there,
+* and it is a load of 0.6 to 2.3 uA on the pull-up chain once bgood is high.
+xmgh  bgood  vin    gnd    gnd sg13_hv_nmos w=0.5u l=50u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
 .ends talvo_bias

@@ -254,6 +254,25 @@ load talvo_bias -silent
 box 0 0 0 0
 snap internal
 
+# Each device has its own guard ring (p+ to gnd, n+ to vin), which ties its
+# body. Drains, sources and gates keep the generator's via1 and metal2, and
+# the rings carry metal1 only, so that jumpers cross them freely.
+set device_gap 1.0
+set mos_params {guard 1 viagb 0 viagt 0 viagl 0 viagr 0}
+
+# ------------------------------------------------------------------------------
+# bgood hold
+# ------------------------------------------------------------------------------
+
+# The 50 um hold stands alone at the left end of the NMOS row, and the
+# resistors and both rows start right of it. Its neighbours' tracks then keep
+# their length, since in a longer row every net's track grew by 50 um and the
+# added 50 to 90 fF slowed bgood by about 1 us at slow_cold.
+set hold_row {xmgh 0.5 50 bgood vin gnd}
+place sg13_hv_nmos xmgh 0 0 [concat {w 0.5 l 50} $mos_params]
+set hold_box [instance_box xmgh]
+set bias_x0 [expr {[lindex $hold_box 2] - [lindex $hold_box 0] + $device_gap}]
+
 # ------------------------------------------------------------------------------
 # Bias resistor array
 # ------------------------------------------------------------------------------
@@ -270,7 +289,7 @@ set chains {
 }
 set resistor_params {w 0.5 l 12.8 bar 0 guard 0 vias 0}
 
-set resistor_x0 4.0
+set resistor_x0 [expr {4.0 + $bias_x0}]
 proc strip_x {index} {
     global resistor_x0 segment_pitch
     return [expr {$resistor_x0 + $index * $segment_pitch}]
@@ -356,12 +375,6 @@ set pmos_row {
     xmsp  0.5 16.7 sense  enb    vin
 }
 
-# Each device has its own guard ring (p+ to gnd, n+ to vin), which ties its
-# body. Drains, sources and gates keep the generator's via1 and metal2, and
-# the rings carry metal1 only, so that jumpers cross them freely.
-set device_gap 1.0
-set mos_params {guard 1 viagb 0 viagt 0 viagl 0 viagr 0}
-
 # Channels from the bottom: 0 the resistor nets, 1 the NMOS drains, sources
 # and bodies, 2 the NMOS gates, 3 the PMOS drains, sources and bodies, 4 the
 # PMOS gates. A channel is fed from one side only, so no two jumpers of
@@ -369,15 +382,18 @@ set mos_params {guard 1 viagb 0 viagt 0 viagl 0 viagr 0}
 array set channel_height {0 5.0 1 10.0 2 6.0 3 10.0 4 6.0}
 set channel_y(1) [expr {$channel_y(0) + $channel_height(0)}]
 set nmos_y [expr {$channel_y(1) + $channel_height(1)}]
-lassign [place_row sg13_hv_nmos $nmos_row $nmos_y $device_gap $mos_params] nmos_right nmos_top
+select cell xmgh
+move [expr {-[lindex $hold_box 0]}]um [expr {$nmos_y - [lindex $hold_box 1]}]um
+select clear
+lassign [place_row sg13_hv_nmos $nmos_row $nmos_y $device_gap $mos_params $bias_x0] nmos_right nmos_top
 
 set channel_y(2) [expr {$nmos_top + 1.0}]
 set channel_y(3) [expr {$channel_y(2) + $channel_height(2)}]
 set pmos_y [expr {$channel_y(3) + $channel_height(3)}]
-lassign [place_row sg13_hv_pmos $pmos_row $pmos_y $device_gap $mos_params] pmos_right pmos_top
+lassign [place_row sg13_hv_pmos $pmos_row $pmos_y $device_gap $mos_params $bias_x0] pmos_right pmos_top
 set channel_y(4) [expr {$pmos_top + 1.0}]
 
-foreach {name w l drain gate source} $nmos_row {
+foreach {name w l drain gate source} [concat $hold_row $nmos_row] {
     device_jumpers $name [list D 1 $drain -0.07 S 1 $source 0.07 G 2 $gate 0]
     body_jumper $name 1 gnd 0.46
     small_metal $name $l
