@@ -3,7 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
-IVERILOG = iverilog -g2012 -I rtl
+IVERILOG = iverilog -g2012 -I benches/logic
 BUILD    = build/rtl
 CONFIGS  = $(wildcard signoff/*.toml)
 RUNNABLE = $(filter-out %.limits.toml,$(CONFIGS))
@@ -18,11 +18,11 @@ all: rtl
 
 rtl: $(BUILD)/talvo_seq.vvp $(BUILD)/talvo_seq_powerup.vvp
 
-$(BUILD)/talvo_seq.vvp: rtl/talvo_seq_cosim.sv rtl/talvo_seq.sv
+$(BUILD)/talvo_seq.vvp: benches/logic/talvo_seq_cosim.sv rtl/talvo_seq.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $^
 
-$(BUILD)/talvo_seq_powerup.vvp: rtl/talvo_seq_powerup.sv rtl/talvo_seq.sv rtl/talvo_seq_wrong_state.svh
+$(BUILD)/talvo_seq_powerup.vvp: benches/logic/talvo_seq_powerup.sv rtl/talvo_seq.sv benches/logic/talvo_seq_wrong_state.svh
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $(filter %.sv,$^)
 
@@ -30,7 +30,7 @@ $(BUILD)/talvo_seq_powerup.vvp: rtl/talvo_seq_powerup.sv rtl/talvo_seq.sv rtl/ta
 # Sequencer testbenches in Icarus
 # ------------------------------------------------------------------------------
 
-$(BUILD)/%_tb.vvp: rtl/%_tb.sv rtl/talvo_seq.sv rtl/talvo_seq_wrong_state.svh
+$(BUILD)/%_tb.vvp: benches/logic/%_tb.sv rtl/talvo_seq.sv benches/logic/talvo_seq_wrong_state.svh
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $(filter %.sv,$^)
 
@@ -45,7 +45,7 @@ logic: $(BUILD)/talvo_seq_tb.vvp $(BUILD)/talvo_seq_reset_tb.vvp
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@set -e; for config in $(RUNNABLE); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config; \
@@ -55,18 +55,6 @@ check: rtl test signoff
 
 typical: rtl
 	signoff sim signoff/talvo.toml top --corner typical
-
-# datasheet curves at typical, from the schematic
-PLOTS = build/plots
-
-plots: rtl
-	signoff sim signoff/talvo.toml loadstep  --corner typical --out $(PLOTS)/loadstep
-	signoff sim signoff/talvo.toml wake      --corner typical --out $(PLOTS)/wake
-	signoff sim signoff/talvo.toml stability --corner typical --out $(PLOTS)/stability
-	$(PYTHON) -m talvo.plots --out doc/plots \
-	    --loadstep  $(PLOTS)/loadstep/spec/loadstep/typical_vdd_1.8 \
-	    --wake      $(PLOTS)/wake/spec/wake/typical_rload_1T $(PLOTS)/wake/spec/wake/typical_rload_240 \
-	    --stability $(PLOTS)/stability/spec/stability/typical
 
 # ------------------------------------------------------------------------------
 # Crossings of the corners and the offset worst case, outside CI
@@ -146,6 +134,115 @@ $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds &: layout/core.tcl layout/gds.py
 layout-png: $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
 	$(PYTHON_EXE) layout/gds.py png $(LAYOUT)/talvo_bias.gds --png doc/plots/talvo_bias_layout.png
 	$(PYTHON_EXE) layout/gds.py png $(LAYOUT)/talvo_ea.gds --top talvo_ea --png doc/plots/talvo_ea_layout.png
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+.PHONY: model
+
+model: build/model/talvo_ldo.osdi
+
+build/model/talvo_ldo.osdi: model/talvo_ldo.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Records of the model fitted at typical on the extracted core. The psr
+# bench runs only if the fit leaves no transistor sweep of its own.
+.PHONY: model-records
+
+MODEL_FIT = build/model/fit
+MODEL_PSR = build/model/psr/transistor
+MODEL_SIM = signoff sim signoff/talvo.toml
+
+# $(call model_run,OUT,BENCH) runs one bench at typical into OUT and keeps its
+# command, printout and exit status beside it. A missed row exits 1, so the
+# status is left to talvo.records, which fails on a broken simulation.
+define model_run
+rm -rf $(1) $(1).command $(1).log $(1).status; \
+mkdir -p $(dir $(1)); \
+echo "$(MODEL_SIM) $(2) --corner typical --out $(1) -j 1" > $(1).command; \
+echo "== $(MODEL_SIM) $(2) --corner typical --out $(1) -j 1"; \
+status=0; $(MODEL_SIM) $(2) --corner typical --out $(1) -j 1 > $(1).log 2>&1 || status=$$?; \
+echo $$status > $(1).status
+endef
+
+model-records: model $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
+	@$(call model_run,$(MODEL_FIT),model)
+	@if [ ! -f $(MODEL_FIT)/spec/model/typical/psr_transistor_0ma.txt ]; then \
+	    $(call model_run,$(MODEL_PSR),psr); \
+	fi
+	$(PYTHON) -m talvo.records --fit $(MODEL_FIT) --psr $(MODEL_PSR) --out build/model --doc doc/model_records.rst
+
+# ------------------------------------------------------------------------------
+# Sequencer flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow flow-png
+
+FLOW_WORK    = build/flow
+FLOW_RUN     = $(PYTHON) flow/run.py --work $(FLOW_WORK) --cores 2
+FLOW_GDS     = $(FLOW_WORK)/results/ihp-sg13g2/talvo_seq/base/6_final.gds
+FLOW_SOURCES = rtl/talvo_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+# stock ORFS flow at the slow and fast corners, every stage afresh
+flow:
+	$(FLOW_RUN)
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	$(FLOW_RUN)
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/gds.py png $(FLOW_GDS) --top talvo_seq --png doc/plots/talvo_seq_layout.png
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+.PHONY: tables pins
+
+# curves at typical with the drawn core in place, and the model's records
+PLOTS     = build/plots
+PLOTS_SIM = signoff sim signoff/talvo.toml --corner typical -j 2
+
+plots: rtl model-records $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
+	$(PLOTS_SIM) loadstep  --out $(PLOTS)/loadstep
+	$(PLOTS_SIM) linestep  --out $(PLOTS)/linestep
+	$(PLOTS_SIM) wake      --out $(PLOTS)/wake
+	$(PLOTS_SIM) stability --out $(PLOTS)/stability
+	$(PLOTS_SIM) psr       --out $(PLOTS)/psr
+	$(PYTHON) -m talvo.plots --out doc/plots \
+	    --loadstep   $(PLOTS)/loadstep/spec/loadstep/typical_vdd_1.8 \
+	    --linestep   $(PLOTS)/linestep/spec/linestep/typical \
+	    --wake       $(PLOTS)/wake/spec/wake/typical_rload_1T $(PLOTS)/wake/spec/wake/typical_rload_240 \
+	    --stability  $(PLOTS)/stability/spec/stability/typical \
+	    --psr        $(PLOTS)/psr/spec/psr/typical_vdd_1.8 \
+	    --model-psr  build/model/psr/psr.csv \
+	    --keyed-rail build/model/keyed_rail/record.csv
+
+# tables of a finished sign-off run, and the README's results table
+TALVO_RUN = build/signoff/talvo
+CORE_RUN  = build/signoff/talvo_core
+
+tables:
+	$(PYTHON) -m talvo.datasheet --runs $(TALVO_RUN) $(CORE_RUN) --out doc/tables --readme README.md
+
+# Pin levels outside CI, each corner's run kept with its command and status.
+# A failed run is recorded in doc/pins.rst rather than stopping make.
+PINS        = build/pins
+PINS_SIM    = signoff sim pins/talvo_pins.toml pins
+PINS_CORNER = typical slow_cold fast_hot
+
+pins: $(LAYOUT)/talvo_bias.gds $(LAYOUT)/talvo_ea.gds
+	@for corner in $(PINS_CORNER); do \
+	    rm -rf $(PINS)/$$corner $(PINS)/$$corner.command $(PINS)/$$corner.log $(PINS)/$$corner.status; \
+	    mkdir -p $(PINS); \
+	    echo "$(PINS_SIM) --corner $$corner -j 2 --out $(PINS)/$$corner" > $(PINS)/$$corner.command; \
+	    echo "== $(PINS_SIM) --corner $$corner -j 2 --out $(PINS)/$$corner"; \
+	    status=0; $(PINS_SIM) --corner $$corner -j 2 --out $(PINS)/$$corner > $(PINS)/$$corner.log 2>&1 || status=$$?; \
+	    echo $$status > $(PINS)/$$corner.status; \
+	done
+	$(PYTHON) -m talvo.pins --runs $(PINS) --out doc/pins.rst
 
 clean:
 	rm -rf build

@@ -42,6 +42,8 @@ rload vout 0 1T
 * transient first and must not move.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vin) v(vout) v(gate)
 let unset = -999
 
@@ -59,6 +61,7 @@ foreach load 0ma 5ma
   end
 
   ac dec 20 100 10meg
+  wrdata psr_{$load}.txt v(vin) v(vout)
   let rejection = -db(v(vout) / v(vin))
   let follow = mag(v(vin) - v(gate)) / mag(v(vin))
   let r1k = unset
