@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from talvo import model
-from talvo.waveform import MeasurementError, read_table
+from talvo.rst import table
+from talvo.waveform import MeasurementError, read_columns, read_table
 
 GENERATOR = "python3 -m talvo.records"
 ROOT = Path(__file__).resolve().parents[1]
@@ -171,35 +172,6 @@ def write_csv(path, columns, rows, formats):
             writer.writerow([format(value, spec) for value, spec in zip(row, formats)])
 
 
-def read_csv(path, columns):
-    """Columns of a record, exactly as named, in finite numbers over a rising first column."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such record")
-    with path.open(newline="") as handle:
-        rows = [row for row in csv.reader(handle) if any(field.strip() for field in row)]
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: fewer than two data rows")
-    header = [field.strip() for field in rows[0]]
-    if header != columns:
-        raise MeasurementError(f"{path}: columns {','.join(header)}, expected {','.join(columns)}")
-    data = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(columns):
-            raise MeasurementError(f"{path}:{number}: {len(row)} fields, expected {len(columns)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: a value is not finite")
-        data.append(values)
-    data = np.array(data)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: {columns[0]} does not increase")
-    return {name: data[:, index] for index, name in enumerate(columns)}
-
-
 # ------------------------------------------------------------------------------
 # Keyed-rail record
 # ------------------------------------------------------------------------------
@@ -238,7 +210,7 @@ def keyed_rail(fit_folder, out):
 
 def record_figures(path):
     """Figures of a keyed-rail record over its symbols, in volts."""
-    table = read_csv(path, RECORD_COLUMNS)
+    table = read_columns(path, RECORD_COLUMNS)
     keyed = table["time_s"] >= LEAD_S
     if np.count_nonzero(keyed) < 100:
         raise MeasurementError(f"{path}: fewer than 100 rows after the first symbol")
@@ -277,7 +249,7 @@ def write_rejection(paths, out):
 
 def rejection_figures(path):
     """Rejection in dB at the chosen frequencies and the sweep's worst, for each load."""
-    table = read_csv(path, PSR_COLUMNS)
+    table = read_columns(path, PSR_COLUMNS)
     frequency = table["frequency_hz"]
     figures = {}
     for load in LOADS:
@@ -335,14 +307,6 @@ def tree_state():
     if changes is None:
         return f"commit {commit}, with the state of the tree unknown"
     return f"commit {commit}, " + ("with the working tree modified" if changes else "with a clean working tree")
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(f"{cell:<{width}}" for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
 
 
 def millivolts(figures, name):

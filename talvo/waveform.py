@@ -2,6 +2,7 @@
 # waveform.py : reading waveform tables that the decks write
 # =============================================================================
 
+import csv
 import math
 from pathlib import Path
 
@@ -56,3 +57,37 @@ def read_table(path, names):
         else:
             raise MeasurementError(f"{path}: vector {name} not found once or as a complex pair")
     return table
+
+
+def read_columns(path, names):
+    """Read named columns of a CSV record whose first column must increase."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such record")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    rows = [row for row in rows if any(field.strip() for field in row)]
+    if len(rows) < 3:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+
+    header = [field.strip() for field in rows[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    indices = [header.index(name) for name in names]
+
+    data = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
+        try:
+            values = [float(row[index]) for index in indices]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: a value is not finite")
+        data.append(values)
+    data = np.array(data)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: {names[0]} does not increase")
+    return {name: data[:, column] for column, name in enumerate(names)}
