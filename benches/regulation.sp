@@ -26,9 +26,9 @@ iload vout 0 pwl(0 0 10u 0 10.5u 1m 12.5u 1m 13u 2.5m 15u 2.5m 15.5u 5m 17.5u 5m
 .control
 set num_threads=1
 save v(vout)
-* A 5 ns step limit, as in the other whole-circuit decks, because the
-* comparator's trip during the wake-up stalled a 10 ns run in two of 270
-* mismatch runs.
+* A 5 ns step limit, as in the other whole-circuit decks. Limits of 10, 15
+* and 20 ns each stalled one or two of the 270 mismatch runs with timestep
+* too small during the wake-up, though they would halve the bench's time.
 tran 5n 17.5u uic
 let tlast = time[length(time) - 1]
 if tlast < 17.49u

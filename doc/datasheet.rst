@@ -26,7 +26,28 @@ wire loads. The sequencer is SystemVerilog in ``rtl/`` and runs in the
 top-level benches through ngspice's d_cosim with Icarus. READY leaves through
 a kit buffer (sg13g2_buf_1) powered from VOUT.
 
-2. Pins
+2. Block diagram
+----------------
+
+The blocks and their connections are shown below. talvo_bias and talvo_ea are
+drawn, and talvo_pass and talvo_pg are simulated from their schematics.
+
+::
+
+   VIN ─┬──────────────┬──────────────────┬───────────────────┐
+        │              │                  │                   │
+   EN ─►├─ talvo_bias ─┼─ pbias nbias ───►├─ talvo_ea ─ gate ►├─ talvo_pass ─┬─► VOUT 1.20 V
+        │  [drawn]     │  enb bgood       │  [drawn]          │  PMOS 600/0.4 │   300 pF
+        │  beta mult.  │                  │  folded cascode   │  rppd divider │
+        │  + start-up  │                  │  Cc to VOUT ◄─────┼── fb          │
+        │  + headroom  │        VREF ────►│  VIN feed-forward │  pg taps      │
+        │    flag      │        0.6 V     │                   │               │
+        │              └─────────────────►├─ talvo_pg ◄───────┘               │
+        │                                 │  comparator, arm latch ──► pg, rst_n
+        │                                                                     │
+   CLK 1 MHz ───────────────────────────────► talvo_seq (SystemVerilog) ──────┴─► READY
+
+3. Pins
 -------
 
 The pins are listed in the next table.
@@ -43,21 +64,76 @@ CLK   in     VOUT     1 MHz sequencer clock
 READY out    VOUT     High once VOUT has been good for 8 clocks
 ===== ====== ======== ============================================
 
-3. Blocks
+The input levels in the next table come from the pins testbench of ``make
+pins`` (extracted bias and amplifier, schematic pass device and power-good,
+runs and commands in ``doc/pins.rst``). EN is read by an inverter from VIN,
+so its levels scale with the input. CLK feeds the sequencer, whose cells run
+from VOUT. Its levels are those of a sg13g2_buf_1 powered from the regulated
+VOUT at typical, and the top-level figures of section 6 assume the
+co-simulation bridge's levels instead.
+
+===== ========================================== ==================== ====================
+Pin   Level                                      VIN 1.8 V            VIN 3.0 V
+===== ========================================== ==================== ====================
+EN    rising threshold, typical (corner range)   0.875 (0.872-0.884)  1.406 (1.379-1.432)
+EN    falling threshold, typical (corner range)  0.838 (0.826-0.853)  1.379 (1.350-1.406)
+CLK   rising and falling threshold, typical      0.608 and 0.606 V at VOUT 1.20 V
+VREF  input capacitance at 1 MHz, typical        122 fF (with -870 nS of conductance)
+===== ========================================== ==================== ====================
+
+EN's thresholds are in volts and are read where enb crosses half the input on
+10 us ramps. The co-simulation bridge switches CLK at 0.7 V rising and 0.5 V
+falling. VREF's admittance is read in the running regulator from a 10 mV,
+1 MHz sine through its 10 kohm source. The negative conductance means that
+the current's in-phase part flows out of the pin.
+
+The figures assume the pin sources in the next table, which every testbench
+uses (section 11).
+
+===== ===================================================
+Pin   Source impedance
+===== ===================================================
+VIN   1 ohm into 200 pF of rectifier storage
+VREF  10 kohm
+EN    1 kohm, 10 ns edges
+CLK   1 kohm, 10 ns edges
+===== ===================================================
+
+3.1 Operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator is specified over the conditions in the next table.
+
+=================== =================== ==========================================
+Condition           Range               Note
+=================== =================== ==========================================
+Input (VIN)         1.8 to 3.0 V        10% ASK dips at 106 kbit/s
+Temperature         -40 to 85 C
+Load                0 to 5 mA
+Output capacitor    300 pF              cap_cmim, on chip
+Reference (VREF)    0.6 V               through 10 kohm
+Clock (CLK)         1 MHz               VOUT level
+=================== =================== ==========================================
+
+The sign-off corners are typical (tt, 27 C, 2.4 V), slow_cold (ss, -40 C,
+1.8 V, resistors, capacitors and HBTs wcs) and fast_hot (ff, 85 C, 3.0 V,
+bcs). The crossings of these ranges are recorded in ``doc/crossings.rst``.
+
+4. Blocks
 ---------
 
 The blocks and their input currents at typical are given in the next table.
 The bias current is from the startup bench (extracted bias) and the divider's
 from its 8 kohm at 1.2 V. The amplifier and the power-good block share the
 rest of the quiescent current that the iq bench measures with no load
-(section 5).
+(section 6).
 
 =========== ============================================================ ===========
 Block       Function                                                     VIN current
 =========== ============================================================ ===========
-talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    13.6 uA
-            devices, EN inverter, headroom-checked bias-good flag,
-            power-down switches (drawn, 13,302 um2)
+talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    15.1 uA
+            devices, EN inverter, headroom-checked bias-good flag with
+            a low-input hold, power-down switches (drawn, 17,221 um2)
 talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 69 uA
             load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
             compensation to VOUT, 0.45 pF VIN feed-forward (drawn,       talvo_pg
@@ -69,16 +145,7 @@ talvo_pg    comparator of VREF against the tap its output selects,       see abo
 talvo_seq   wake-up sequencer (SystemVerilog), VOUT domain               from VOUT
 =========== ============================================================ ===========
 
-The drawn blocks pass the kit's DRC deck with no error and match their
-schematics in LVS, in the run ``signoff run signoff/talvo_core.toml``, which
-also holds each drawn block to a row of its own (section 5). Their layouts
-are shown below.
-
-.. image:: plots/talvo_bias_layout.png
-
-.. image:: plots/talvo_ea_layout.png
-
-4. Operation
+5. Operation
 ------------
 
 With EN low the bias holds every gate at its rail, the amplifier pulls the
@@ -94,7 +161,92 @@ READY clears at the second of two consecutive low reads of pg, and at once
 when EN falls. A dip that holds pg low for less than one clock period never
 clears it.
 
-The sequencer registers are given in the next table.
+6. Electrical characteristics
+-----------------------------
+
+The tables of this section are generated by ``make tables``
+(``talvo/datasheet.py``) from the report and values of a sign-off run, whose
+command and commit stand in their first lines. Each gives the worst figure of
+a row over the corners, where it was read and from which netlist. In the
+transistor runs the bias and the amplifier are simulated from their extracted
+layouts (capacitance only), and the pass device and the power-good block from
+their schematics with junction areas and estimated wire loads. Model rows come
+from the Verilog-A model, and the sequencer's rows from Icarus and OpenROAD. A
+row listed in ``signoff/pending`` that has no figure is printed as not
+measured with its reason.
+
+The rows of the specification, from ``signoff run signoff/talvo.toml``, are
+given in the next table.
+
+.. include:: tables/talvo_limits.rst
+
+The project's own rows, from the same run, are given in the next table. The
+supply-rejection rows are a stretch aim of 30 dB at 1.8 V input.
+
+.. include:: tables/talvo.rst
+
+The drawn blocks are held to rows of their own in ``signoff run
+signoff/talvo_core.toml``, given in the next table.
+
+.. include:: tables/talvo_core.rst
+
+7. Typical curves
+-----------------
+
+The curves below are made by ``make plots`` (``talvo/plots.py``) at the
+typical corner. The transistor curves come from ``signoff sim`` runs of the
+sign-off testbenches with the extracted bias and amplifier and the schematic
+pass device and power-good block, and the keyed-rail record and the dashed
+rejection curves from the Verilog-A model. Each title names its corner and
+source.
+
+.. image:: plots/loadstep.png
+
+.. image:: plots/linestep.png
+
+.. image:: plots/wake.png
+
+.. image:: plots/loop_gain.png
+
+The supply rejection from the transistors and from the model is shown below
+on the same axes.
+
+.. image:: plots/psr.png
+
+The model's 200-symbol record of the keyed rail (10% ASK at 106 kbit/s) is
+shown below.
+
+.. image:: plots/keyed_rail.png
+
+8. Model
+--------
+
+``model/talvo_ldo.va`` models the regulator for OpenVAF with the structure
+that makes its loop: the input pair's transconductance into a folding node,
+Cc from VOUT into that node, the gate node with its capacitance to VIN (the
+supply path) and to VOUT, a slew current, the pass device as a large-signal
+current of its source-gate and source-drain voltages, and the quiescent
+current. Its parameters come from block simulations that the model testbench
+runs at each corner (``python3 -m talvo.modelbench``).
+
+The rows ``model_agreement``, ``model_supply_rejection_stretch`` and
+``model_psr_agreement`` of section 6 come from the model, as do the
+keyed-rail record and the dashed rejection curves of section 7. The model's
+figures are given in the next table.
+
+=========================================== ================= ==============
+Figure                                      Value             Run
+=========================================== ================= ==============
+Undershoot against the transistors          MODEL_ERROR       MODEL_RUN
+Supply rejection at 1 MHz                   MODEL_PSR         MODEL_RUN
+=========================================== ================= ==============
+
+9. Sequencer
+------------
+
+talvo_seq runs from VOUT and is held in reset by rst_n until pg first rises.
+It samples pg on every rising CLK edge. Its registers are given in the next
+table.
 
 ========== ====== =====================================================
 Register   Reset  Next state
@@ -105,111 +257,42 @@ ready      0      1 when the next count is 8 and pg is 1; 0 when pg_s
                   and pg are both 0; else held
 ========== ====== =====================================================
 
-5. Electrical characteristics
------------------------------
+Its self-checking testbench and the reset test from unknown and wrong
+power-up states run in Icarus (``make logic``). The sequencer goes through
+the kit's stock OpenROAD flow (``make flow``) at the slow and fast corners
+with a 5% derate. The flow's figures are given in the next table.
 
-The next table gives the worst figure of each row of the specification over
-the corners typical (tt, 27 C, 2.4 V), slow_cold (ss, -40 C, 1.8 V, resistors
-and capacitors wcs) and fast_hot (ff, 85 C, 3.0 V, bcs), in the run
-``signoff run signoff/talvo.toml`` (verdict SIGNOFF OPEN). In that run the bias
-and the amplifier are simulated from their extracted layouts, and the pass
-device and the power-good block from their schematics with junction areas and
-estimated wire loads.
+=========================================== ================= ==============
+Figure                                      Value             Run
+=========================================== ================= ==============
+Cells                                       FLOW_CELLS        FLOW_RUN
+Area                                        FLOW_AREA         FLOW_RUN
+Routing and design-rule violations          FLOW_VIOLATIONS   FLOW_RUN
+Worst setup slack, slow corner              FLOW_SETUP        FLOW_RUN
+Worst hold slack, fast corner               FLOW_HOLD         FLOW_RUN
+=========================================== ================= ==============
 
-================================================ ================== ============ =================== =========
-Parameter                                        Limit              Worst        Where               Status
-================================================ ================== ============ =================== =========
-Output voltage, 0 to 5 mA, VIN 1.8/2.4/3.0 V,    1.164 to 1.236 V   1.1950 to    fast_hot, 1.8 V,    met
-30 mismatch samples                                                 1.2074 V     samples 26 and 22
-Output with sequencer after wake-up, 5 mA        1.164 to 1.236 V   1.1996 V     slow_cold           met
-Load-step undershoot, 0.5 to 5 mA, VIN 1.8 V     at most 200 mV     90.5 mV      fast_hot            met
-Load-step undershoot (stretch)                   at most 120 mV     90.5 mV      fast_hot            met
-Load-step settling to 1%                         at most 1 us       0.35 us      slow_cold           met
-READY falls over load steps, four clock phases   0                  0            all                 met
-Phase margin at no load                          at least 45 deg    62.2 deg     fast_hot            met
-Phase margin at 5 mA                             at least 45 deg    50.5 deg     slow_cold           met
-Line step 1.8 to 2.4 V, 5 mA                     at most 80 mV      14.3 mV      slow_cold           met
-READY falls over line steps, four clock phases   0                  0            all                 met
-Wake-up settling to 2%                           at most 5 us       3.63 us      slow_cold, 5 mA     met
-Wake-up to READY                                 at most 15 us      12.01 us     slow_cold           met
-Wake-up overshoot                                below 1.30 V       1.203 V      fast_hot, no load   met
-Bias start-up current ratio                      at least 0.9       1.00         all                 met
-Quiescent current                                at most 350 uA     232.3 uA     typical             met
-Power-down current                               at most 2 uA       0.020 uA     fast_hot            met
-Sequencer testbench failures (Icarus)            0                  0                                met
-Unknown outputs after reset (Icarus)             0                  0                                met
-================================================ ================== ============ =================== =========
+The routed sequencer is shown below (``make flow-png``).
 
-The model rows (agreement with the transistors, supply rejection from the
-model) and the sequencer's OpenROAD rows (routing, slack) have no bench yet.
+.. image:: plots/talvo_seq_layout.png
 
-The project's own rows, from the same run, are given in the next table.
+10. Drawn core
+--------------
 
-================================================ ================== ============ =================== =========
-Parameter                                        Limit              Worst        Where               Status
-================================================ ================== ============ =================== =========
-Power-good rising threshold, 30 samples          1.13 to 1.15 V     1.1338 to    fast_hot,           met
-                                                                    1.1473 V     slow_cold
-Power-good falling threshold, 30 samples         1.09 to 1.11 V     1.0935 to    slow_cold,          met
-                                                                    1.1058 V     fast_hot
-Power-good delay at 5 mV overdrive               at most 0.2 us     0.159 us     slow_cold           met
-Output peak after a 5 to 0.5 mA release          below 1.30 V       1.2993 V     fast_hot            met
-Longest pg low pulse over the load steps         at most 0.8 us     0            all                 met
-Longest pg low pulse over the line steps         at most 0.8 us     0            all                 met
-READY early on a 20 us input ramp                0                  0            all                 met
-Output peak on the input ramp                    below 1.30 V       1.201 V      fast_hot            met
-READY high after 6 us at VIN 1.15 V              0                  0            all                 met
-READY back after the sag                         1                  1            all                 met
-EN fall to READY low                             at most 0.2 us     0.011 us     slow_cold           met
-Reference share when bgood rises on a slow       at least 0.9       0.0000039    slow_cold           missed
-input ramp
-enb over VIN with EN low                         at least 0.95      1.00         fast_hot            met
-READY high after the whole-circuit run           at least 0.6 V     1.1996 V     slow_cold           met
-Reset test from a wrong power-up state (Icarus)  0                  0                                met
-Supply rejection at 1 kHz, VIN 1.8 V (stretch)   at least 30 dB     71.4 dB      fast_hot            met
-Supply rejection at 100 kHz (stretch)            at least 30 dB     46.0 dB      slow_cold           met
-Supply rejection at 1 MHz (stretch)              at least 30 dB     29.9 dB      fast_hot            missed
-Worst supply rejection, 100 Hz to 10 MHz         at least 30 dB     22.9 dB      slow_cold           missed
-(stretch)
-================================================ ================== ============ =================== =========
+The bias and the error amplifier are drawn by ``layout/core.tcl`` in Magic
+from the kit's device generators. The amplifier's input pair is
+common-centroid (ABBA over BAAB) with dummies in its own guarded n-well, and
+its sinks, cascodes and load are interdigitated with dummies. Both blocks
+pass the kit's DRC deck with no error and match their schematics in LVS, in
+the run ``signoff run signoff/talvo_core.toml``, whose rows are given in
+section 6. Their layouts, made by ``make layout-png``, are shown below.
 
-The bias-good row is missed on the extracted bias at slow_cold. Below about
-1.0 V of input, before the reference starts, every device of bgood's gate is
-below threshold and bgood floats up to half the input. It falls as soon as
-the bias starts and rises again at 1.51 V with the reference settled. The
-figure reads the first moment bgood stands above half the input, so it
-counts the float. A low-input hold on bgood is not yet built, and the row
-stands in ``signoff/pending``.
+.. image:: plots/talvo_bias_layout.png
 
-The drawn blocks are held to rows of their own in ``signoff run
-signoff/talvo_core.toml`` (extracted), given in the next table.
+.. image:: plots/talvo_ea_layout.png
 
-================================================ ================== ============ =================== =========
-Parameter                                        Limit              Worst        Where               Status
-================================================ ================== ============ =================== =========
-Bias reference current into a P unit             3.0 to 8.0 uA      3.56 to      slow_cold,          met
-                                                                    6.89 uA      fast_hot
-bgood over VIN at the end of the run             at least 0.9       1.00         all                 met
-Amplifier DC gain, fb to gate                    at least 55 dB     64.3 dB      slow_cold           met
-================================================ ================== ============ =================== =========
-
-6. Typical curves
------------------
-
-The curves below are from the typical corner with the drawn core in place,
-made by ``make plots`` (``talvo/plots.py``). At 1.8 V the load step dips the
-output by 83 mV, it settles within 1% in 0.32 us, and each release peaks at
-1.291 V. The loop crosses 0 dB at 3.9 MHz with 63.9 degrees of margin at no
-load.
-
-.. image:: plots/loadstep.png
-
-.. image:: plots/wake.png
-
-.. image:: plots/loop_gain.png
-
-7. Test conditions
-------------------
+11. Test conditions
+-------------------
 
 Every bench drives the pins through the source impedances in the next table.
 
@@ -233,14 +316,12 @@ in 0.2 us, because the power-down operating point can fail at slow_cold. The
 stability bench breaks the loop at the pass gate with Middlebrook's voltage
 and current injections and reads the margin at the last 0 dB crossing.
 
-8. Open items
--------------
+12. Open items
+--------------
 
-The Verilog-A model, its agreement row and its supply-rejection record, the
-sequencer's OpenROAD flow, the model's planted fault, and the arm-latch
-state on the input ramp are not built yet. bgood's low-input float misses
-its row at slow_cold (section 5). The supply rejection misses its 30 dB
-stretch aim at 1 MHz at fast_hot by 0.14 dB and over the whole sweep, where
-the pass device's gds against the output capacitor (at 10 MHz) and the
-loop's peaking near its crossover set the worst points. Every open item is
-listed with its reason in ``signoff/pending``.
+Every row that is not met or not built stands with its reason in
+``signoff/pending`` and is printed as pending or missed in the tables of
+section 6. The supply rejection misses its 30 dB stretch aim at 1 MHz and over
+the whole sweep in the run of section 6, where the pass device's gds against
+the output capacitor (at 10 MHz) and the loop's peaking near its crossover
+set the worst points.

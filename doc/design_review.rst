@@ -84,8 +84,10 @@ The findings and their coverage are listed in the next table.
      - ramp bench at three corners (ready_early, vout_peak_v), with the
        sequencer waking in its worst state unless held in reset; Icarus
        reset test from unknown and from ready = 1, count = 8
-       (sequencer_wrong_state_reset); open: an arm latch set by .ic, which
-       cannot hold a state at VIN = 0.
+       (sequencer_wrong_state_reset). The latch cannot hold a state at
+       VIN = 0, so a bench current of 2 uA sets it while the input passes
+       0.25 to 0.5 V, and the project row ramp_latch_forced (0.3 V) shows it
+       set as the kick ends.
    * - DR-8
      - CI time counted per row came to about 120 to 135 CPU minutes.
      - minor
@@ -180,8 +182,10 @@ R-6 were aims for the same amplifier pass.
        old share were removed, and ncas is an internal node.
      - startup bench, project row bgood_on_ramp (0.9) at every corner. Met
        on the schematic at every corner with 30 samples. On the extracted
-       bias at slow_cold bgood floats to half the input below 1.0 V, before
-       the reference starts, and the row is open.
+       bias at slow_cold bgood floated to half the input below 1.0 V, before
+       the reference started. A low-input hold on bgood (a long NMOS with
+       its gate on VIN) now keeps it low there, and the row is met on the
+       extracted bias at every corner.
    * - R-5
      - The stability bench's operating point at slow_cold came from
        ngspice's transient fallback, and the AC results rest on it.

@@ -273,4 +273,29 @@ table with its cause and fix.
      - The drawn bias's extracted netlist and the 100 ns step limit of the
        290 us sweep.
      - A 50 ns step limit on the sweep, with which all four runs complete.
-
+   * - On the extracted bias at slow_cold, bgood stood above half the input
+       at 0.90 V of input on a 100 us ramp, before the reference started
+       (reference share 0.0000039 against 0.9).
+     - Below about 1.0 V every gate of bgood's NOR sits under threshold at
+       -40 C. The start-up sense node lags the ramp behind the clamp's gate
+       capacitance, so neither side holds bgood.
+     - A low-input hold, a 0.5/50 um NMOS from bgood to gnd with its gate on
+       VIN. The hold draws 0.6 to 2.3 uA while bgood is high and adds
+       3,900 um2 to the drawn bias. A hold gated from pbias instead drew
+       nothing but missed the row at slow_cold.
+   * - With the hold drawn at the end of the NMOS row, bgood rose 0.9 us
+       later after the enable edge at slow_cold (4.0 us against 3.1 us), and
+       the wake-up settling grew from 3.6 to 4.6 us.
+     - Every net's track runs from its leftmost pin to a column right of the
+       longest row, so the 50 um longer row added 50 to 90 fF to every bias
+       net, the same with the hold's gate tied off.
+     - The hold stands alone at the left end of the NMOS row, and both rows
+       and the resistor strip start right of it. bgood rises 3.3 us after
+       the edge.
+   * - With the low-input hold in place, the supply-rejection bench stopped at
+       typical with timestep too small in the operating point of its AC
+       sweep, after the transient before it had found the same point.
+     - ngspice's transient fallback for the operating point, with its stock
+       100 ns steps over 10 us, stalled on the drawn bias.
+     - Both configurations set ``optran 1 1 1 50n 20u 0``. The rejection then
+       matches the earlier bias within 0.02 dB.

@@ -174,7 +174,7 @@ def plot_rejection(folder, model, model_corner, path, model_transistors=None):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     title(axis, "Supply rejection, VIN 1.8 V", "typical",
-          f"solid from transistors, {REJECTION_TRANSISTORS}, dashed from the model")
+          f"solid: transistors, {REJECTION_TRANSISTORS}\ndashed: Verilog-A model")
     save(figure, path)
 
 
