@@ -118,6 +118,8 @@ Clock (CLK)         1 MHz               VOUT level
 The sign-off corners are typical (tt, 27 C, 2.4 V), slow_cold (ss, -40 C,
 1.8 V, resistors, capacitors and HBTs wcs) and fast_hot (ff, 85 C, 3.0 V,
 bcs). The crossings of these ranges are recorded in ``doc/crossings.rst``.
+They were run before bgood's low-input hold was added to the bias and have
+not been run since.
 
 4. Blocks
 ---------
@@ -133,7 +135,7 @@ Block       Function                                                     VIN cur
 =========== ============================================================ ===========
 talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    15.1 uA
             devices, EN inverter, headroom-checked bias-good flag with
-            a low-input hold, power-down switches (drawn, 17,221 um2)
+            a low-input hold, power-down switches (drawn, 17,524 um2)
 talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 69 uA
             load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
             compensation to VOUT, 0.45 pF VIN feed-forward (drawn,       talvo_pg

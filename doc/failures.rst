@@ -279,10 +279,17 @@ table with its cause and fix.
      - Below about 1.0 V every gate of bgood's NOR sits under threshold at
        -40 C. The start-up sense node lags the ramp behind the clamp's gate
        capacitance, so neither side holds bgood.
-     - A low-input hold, a 0.5/50 um NMOS from bgood to gnd with its gate on
-       VIN. The hold draws 0.6 to 2.3 uA while bgood is high and adds
-       3,900 um2 to the drawn bias. A hold gated from pbias instead drew
+     - A low-input hold, 0.5/50 um of NMOS from bgood to gnd with its gate
+       on VIN. The hold draws 0.6 to 2.3 uA while bgood is high and adds
+       4,200 um2 to the drawn bias. A hold gated from pbias instead drew
        nothing but missed the row at slow_cold.
+   * - With the hold drawn as one 0.5/50 um device, one of 90 power-good runs
+       stopped with timestep too small at node vin (typical, sample 20).
+     - Not analysed further. The same run passed without the hold, with a
+       25 um hold, and with two 25 um halves in series, and failed the same
+       way with a 1/50 um hold and with the gate on enr.
+     - The hold is two 0.5/25 um halves in series. The run and samples 0 to
+       20 of the power-good bench at typical then pass.
    * - With the hold drawn at the end of the NMOS row, bgood rose 0.9 us
        later after the enable edge at slow_cold (4.0 us against 3.1 us), and
        the wake-up settling grew from 3.6 to 4.6 us.

@@ -165,8 +165,11 @@ xmgn3 bgood  bbad   gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  p
 
 * Low-input hold. Below about 1 V of input at -40 C every gate of the NOR sits
 * under threshold and bgood floated up to half the input on the extracted
-* bias. This long device has the whole input on its gate, so it wins there,
-* and it is a load of 0.6 to 2.3 uA on the pull-up chain once bgood is high.
-xmgh  bgood  vin    gnd    gnd sg13_hv_nmos w=0.5u l=50u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* bias. These long devices have the whole input on their gates, so they win
+* there, and they load the pull-up chain with 0.6 to 2.3 uA once bgood is
+* high. Two 25 um halves in series, because one 50 um device fully on
+* stalled ngspice with timestep too small in a power-good run.
+xmgh  bgood  vin    hold   gnd sg13_hv_nmos w=0.5u l=25u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmgi  hold   vin    gnd    gnd sg13_hv_nmos w=0.5u l=25u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 .ends talvo_bias

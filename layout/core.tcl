@@ -264,14 +264,15 @@ set mos_params {guard 1 viagb 0 viagt 0 viagl 0 viagr 0}
 # bgood hold
 # ------------------------------------------------------------------------------
 
-# The 50 um hold stands alone at the left end of the NMOS row, and the
-# resistors and both rows start right of it. Its neighbours' tracks then keep
-# their length, since in a longer row every net's track grew by 50 um and the
-# added 50 to 90 fF slowed bgood by about 1 us at slow_cold.
-set hold_row {xmgh 0.5 50 bgood vin gnd}
-place sg13_hv_nmos xmgh 0 0 [concat {w 0.5 l 50} $mos_params]
-set hold_box [instance_box xmgh]
-set bias_x0 [expr {[lindex $hold_box 2] - [lindex $hold_box 0] + $device_gap}]
+# The hold's two 25 um halves stand alone at the left end of the NMOS row,
+# and the resistors and both rows start right of them. Their neighbours'
+# tracks then keep their length, since in a longer row every net's track grew
+# by 50 um and the added 50 to 90 fF slowed bgood by about 1 us at slow_cold.
+set hold_row {
+    xmgh  0.5 25   bgood  vin    hold
+    xmgi  0.5 25   hold   vin    gnd
+}
+lassign [place_row sg13_hv_nmos $hold_row 0 $device_gap $mos_params] bias_x0
 
 # ------------------------------------------------------------------------------
 # Bias resistor array
@@ -382,9 +383,11 @@ set pmos_row {
 array set channel_height {0 5.0 1 10.0 2 6.0 3 10.0 4 6.0}
 set channel_y(1) [expr {$channel_y(0) + $channel_height(0)}]
 set nmos_y [expr {$channel_y(1) + $channel_height(1)}]
-select cell xmgh
-move [expr {-[lindex $hold_box 0]}]um [expr {$nmos_y - [lindex $hold_box 1]}]um
-select clear
+foreach {name w l drain gate source} $hold_row {
+    select cell $name
+    move 0um ${nmos_y}um
+    select clear
+}
 lassign [place_row sg13_hv_nmos $nmos_row $nmos_y $device_gap $mos_params $bias_x0] nmos_right nmos_top
 
 set channel_y(2) [expr {$nmos_top + 1.0}]

@@ -77,7 +77,8 @@ whose tables come from the same runs, and in `signoff/pending`. The drawn
 core is signed off by `signoff run signoff/talvo_core.toml` (kind analog):
 both blocks pass the kit's DRC deck with no error and match their schematics
 in LVS. The crossings of the corner ranges and the worst-offset run, made
-outside CI by `make crossings`, are recorded in `doc/crossings.rst`, and the
+outside CI by `make crossings`, are recorded in `doc/crossings.rst` (run
+before bgood's low-input hold was added to the bias, and not run since), and the
 pin levels, made by `make pins`, in `doc/pins.rst`.
 
 ## Planted faults
