@@ -234,14 +234,26 @@ runs at each corner (``python3 -m talvo.modelbench``).
 The rows ``model_agreement``, ``model_supply_rejection_stretch`` and
 ``model_psr_agreement`` of section 6 come from the model, as do the
 keyed-rail record and the dashed rejection curves of section 7. The model's
-figures are given in the next table.
+figures at each corner, from the model bench of the sign-off run of commit
+9c2fdaf (``signoff run signoff/talvo.toml``, bias and amplifier extracted),
+are given in the next table. The transistor columns come from the same bench,
+which steps and sweeps the closed regulator at 1.8 V input.
 
-=========================================== ================= ==============
-Figure                                      Value             Run
-=========================================== ================= ==============
-Undershoot against the transistors          MODEL_ERROR       MODEL_RUN
-Supply rejection at 1 MHz                   MODEL_PSR         MODEL_RUN
-=========================================== ================= ==============
+========== ==================== ========= =================== ========= ================
+Corner     Undershoot (mV),     Error (%) Rejection at 1 MHz  Diff.     Model phase
+           model / transistors            (dB), model /       (dB)      margin (deg),
+                                          transistors                   0 / 5 mA
+========== ==================== ========= =================== ========= ================
+typical    85.3 / 83.4          2.23      33.19 / 33.38       0.19      63.2 / 53.8
+slow_cold  77.0 / 75.5          2.02      30.32 / 33.16       2.84      63.3 / 48.6
+fast_hot   92.9 / 90.5          2.66      32.28 / 29.86       2.42      61.9 / 60.2
+========== ==================== ========= =================== ========= ================
+
+The fitted pass-device current stays within 0.38% of its DC sweep at every
+corner. The rejection at 1 MHz is a near-cancellation of the supply paths
+through the pass gate and the bias nodes, so it is the figure that the
+model follows least closely, and the slow_cold difference is 0.16 dB inside
+its 3 dB row.
 
 9. Sequencer
 ------------
@@ -262,17 +274,25 @@ ready      0      1 when the next count is 8 and pg is 1; 0 when pg_s
 Its self-checking testbench and the reset test from unknown and wrong
 power-up states run in Icarus (``make logic``). The sequencer goes through
 the kit's stock OpenROAD flow (``make flow``) at the slow and fast corners
-with a 5% derate. The flow's figures are given in the next table.
+with a 5% derate. The flow's figures, from ``make flow`` in the sign-off run
+of commit 9c2fdaf (bench ``flow``), are given in the next table.
 
-=========================================== ================= ==============
-Figure                                      Value             Run
-=========================================== ================= ==============
-Cells                                       FLOW_CELLS        FLOW_RUN
-Area                                        FLOW_AREA         FLOW_RUN
-Routing and design-rule violations          FLOW_VIOLATIONS   FLOW_RUN
-Worst setup slack, slow corner              FLOW_SETUP        FLOW_RUN
-Worst hold slack, fast corner               FLOW_HOLD         FLOW_RUN
-=========================================== ================= ==============
+=========================================== =====================
+Figure                                      Value
+=========================================== =====================
+Standard cells                              30 (515 um2)
+Die                                         100 x 100 um
+Routing and design-rule violations          0
+Worst setup slack, slow corner              799.30 ns
+Worst hold slack, slow corner               0.440 ns
+Worst setup slack, fast corner              799.71 ns
+Worst hold slack, fast corner               0.183 ns
+=========================================== =====================
+
+The violations count the router's DRC, antenna, unrouted-net and final slew,
+capacitance and fanout violations, and KLayout's DRC markers except its
+global and 800 um window density rules, which a 100 um block cannot meet on
+its own and which are judged on the chip after fill.
 
 The routed sequencer is shown below (``make flow-png``).
 
@@ -321,9 +341,15 @@ and current injections and reads the margin at the last 0 dB crossing.
 12. Open items
 --------------
 
-Every row that is not met or not built stands with its reason in
-``signoff/pending`` and is printed as pending or missed in the tables of
-section 6. The supply rejection misses its 30 dB stretch aim at 1 MHz and over
-the whole sweep in the run of section 6, where the pass device's gds against
-the output capacitor (at 10 MHz) and the loop's peaking near its crossover
-set the worst points.
+Every row of the specification and of the project is met in the run of
+section 6, at every corner, and both configurations are signed off. Only the
+supply-rejection stretch aim of 30 dB at 1.8 V is missed: 29.85 dB at 1 MHz
+(fast_hot) and 22.90 dB at the worst point from 100 Hz to 10 MHz
+(slow_cold). The pass device's gds against the output capacitor (at 10 MHz)
+and the loop's peaking near its crossover set the worst points. It stands in
+``signoff/pending`` with its five attempts. The model's own rejection at
+1 MHz meets its stretch row, with 30.32 dB at slow_cold.
+
+The corner crossings were run before bgood's low-input hold was added and
+were not run again. The sequencer flow's figures exclude KLayout's density
+rules (section 9). Noise was not simulated.
