@@ -343,7 +343,7 @@ and current injections and reads the margin at the last 0 dB crossing.
 
 Every row of the specification and of the project is met in the run of
 section 6, at every corner, and both configurations are signed off. Only the
-supply-rejection stretch aim of 30 dB at 1.8 V is missed: 29.85 dB at 1 MHz
+supply-rejection stretch aim of 30 dB at 1.8 V is missed: 29.86 dB at 1 MHz
 (fast_hot) and 22.90 dB at the worst point from 100 Hz to 10 MHz
 (slow_cold). The pass device's gds against the output capacitor (at 10 MHz)
 and the loop's peaking near its crossover set the worst points. It stands in
