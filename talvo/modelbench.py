@@ -85,15 +85,25 @@ def render(folder, template, fields, name=None):
     return deck
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, outputs=()):
+    """Run one deck in its folder and check that it wrote each of outputs."""
+    # old waveforms would pass for new ones if a write failed
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
     log = deck.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not installed") from None
     log.write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines()
            if re.search(r"^Error|simulation\(s\) aborted|Timestep too small|no such vector", line, re.IGNORECASE)]
     if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"exit status {result.returncode}"
+        reason = bad[0].strip() if bad else f"exit status {result.returncode}"
         raise MeasurementError(f"{deck.name}: {reason}; see {log}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise MeasurementError(f"{deck.name} wrote no {missing[0]}; see {log}")
     return result.stdout
 
 

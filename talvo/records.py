@@ -15,13 +15,12 @@ from pathlib import Path
 import numpy as np
 
 from talvo import model
+from talvo import modelbench as bench
+from talvo.modelbench import OSDI, ROOT, render
 from talvo.rst import table
 from talvo.waveform import MeasurementError, read_columns, read_table
 
 GENERATOR = "python3 -m talvo.records"
-ROOT = Path(__file__).resolve().parents[1]
-DECKS = ROOT / "benches" / "model"
-OSDI = Path("build/model/talvo_ldo.osdi")
 
 # keyed rail: 10% ASK at 106 kbit/s, NRZ
 SYMBOLS     = 200
@@ -124,43 +123,13 @@ def read_params(folder):
     return params
 
 
-def render(folder, template, fields):
-    text = (DECKS / template).read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z]+@", text)
-    if left:
-        raise MeasurementError(f"{template}: {left[0]} not filled in")
-    deck = folder / template
-    deck.write_text(text)
-    return deck
-
-
 def simulate(folder, deck, outputs):
-    """Run one deck in its folder; the model is loaded by the folder's .spiceinit."""
+    """Run one deck in its folder with only the model loaded."""
     osdi = (ROOT / OSDI).resolve()
     if not osdi.is_file():
         raise MeasurementError(f"{OSDI} is not built; run make model")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-
-    # old waveforms would pass for new ones if a write failed
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    log = deck.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasurementError("ngspice is not installed") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    bad = [line for line in text.splitlines()
-           if re.search(r"^Error|simulation\(s\) aborted|Timestep too small|no such vector", line, re.IGNORECASE)]
-    if result.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit status {result.returncode}"
-        raise MeasurementError(f"{deck.name}: {reason}; see {log}")
-    missing = [name for name in outputs if not (folder / name).is_file()]
-    if missing:
-        raise MeasurementError(f"{deck.name} wrote no {missing[0]}; see {log}")
+    bench.simulate(folder, deck, outputs)
 
 
 def write_csv(path, columns, rows, formats):
