@@ -26,9 +26,10 @@ iload vout 0 pwl(0 0 10u 0 10.5u 1m 12.5u 1m 13u 2.5m 15u 2.5m 15.5u 5m 17.5u 5m
 .control
 set num_threads=1
 save v(vout)
-* A 5 ns step limit, as in the other whole-circuit decks. Limits of 10, 15
-* and 20 ns each stalled one or two of the 270 mismatch runs with timestep
-* too small during the wake-up, though they would halve the bench's time.
+* A 5 ns step limit, as in the other whole-circuit decks. 15 and 20 ns would
+* halve the bench's time, but each stalled one of the 270 mismatch runs with
+* timestep too small during the wake-up, with bgood's hold then drawn as one
+* 50 um device, and 10 ns stalled two before the 1 Tohm shunt was set.
 tran 5n 17.5u uic
 let tlast = time[length(time) - 1]
 if tlast < 17.49u
