@@ -125,8 +125,8 @@ not been run since.
 ---------
 
 The blocks and their input currents at typical are given in the next table.
-The bias current is from the startup bench (extracted bias) and the divider's
-from its 8 kohm at 1.2 V. The amplifier and the power-good block share the
+The bias current is from the startup bench (extracted bias, run of commit
+9c2fdaf) and the divider's from its 8 kohm at 1.2 V. The amplifier and the power-good block share the
 rest of the quiescent current that the iq bench measures with no load
 (section 6).
 

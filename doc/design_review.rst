@@ -33,8 +33,12 @@ The findings and their coverage are listed in the next table.
      - The model is built from the loop's parts (input gm into the folding
        node, Cc from VOUT, gate node with Cgs to VIN and Cgd to VOUT, slew,
        large-signal pass device).
-     - open: model bench (model_agreement), model-only loop AC against the
-       stability bench, fit test of the pass-device model.
+     - model bench at three corners (model_agreement, 2.0 to 2.7% in the
+       run of commit 9c2fdaf). The bench also prints the model-only loop's
+       phase margins, within 2 degrees of the transistors', and the pass
+       fit's error against its DC sweep (0.34 to 0.38%), which no row
+       gates. tests/test_model.py fits a known square law and a loop of
+       known parameters back.
    * - DR-2
      - With 40 uA of divider current the no-load phase margin is about 23
        degrees at typical and below 45 degrees at fast_hot.
@@ -92,7 +96,8 @@ The findings and their coverage are listed in the next table.
      - CI time counted per row came to about 120 to 135 CPU minutes.
      - minor
      - signoff runs each bench once per corner and condition.
-     - whole CI run, timed in the closing record.
+     - whole CI run of commit 9c2fdaf: 38 min 10 s on 8 cores, 273 CPU
+       minutes, of which the regulation bench's 270 runs take about 170.
    * - DR-9
      - The analog configuration of the drawn core was said to fail its lock
        check.
