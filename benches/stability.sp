@@ -32,7 +32,10 @@ xpgf  pg_fall 0 cparasitic c=20f
 vt y x dc 0 ac 1
 it 0 x dc 0 ac 0
 
-xcout vout 0 cap_cmim w=70u l=70u m=41
+* output capacitor in 70 um squares of cap_cmim, 7.35 pF each: 41 for the
+* specified 300 pF, 27 for 200 pF and 136 for 1 nF
+.param cout_cells = 41
+xcout vout 0 cap_cmim w=70u l=70u m={cout_cells}
 rload vout 0 1T
 
 * ------------------------------------------------------------------------------
