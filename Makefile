@@ -53,7 +53,8 @@ signoff: rtl layout model
 
 check: rtl test signoff
 
-typical: rtl
+# signoff/talvo.toml simulates the drawn core from its extraction
+typical: rtl layout
 	signoff sim signoff/talvo.toml top --corner typical
 
 # ------------------------------------------------------------------------------
@@ -85,7 +86,7 @@ endef
 crossings: crossing-runs
 	@$(MAKE) --no-print-directory offset-worst
 
-crossing-runs: rtl
+crossing-runs: rtl layout
 	@for corner in $(CROSSINGS); do \
 	    $(call cross_run,$$corner,$(CROSS_BENCHES) --corner $$corner --samples 0); \
 	done
@@ -95,7 +96,7 @@ offset-worst: offset-runs
 
 # The steps need every sample up to the highest chosen one, and are not run
 # when samples of the regulation or comparator run failed.
-offset-runs: rtl
+offset-runs: rtl layout
 	@$(call cross_run,offset_regulation,regulation --corner slow_cold --samples 30)
 	@$(call cross_run,offset_pg,pgthresh --corner slow_cold --samples 30)
 	@set -e; samples=$$($(PYTHON) -m talvo.crossings samples --config $(CROSS_CONFIG) --runs $(CROSS)); \
