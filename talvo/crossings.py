@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from talvo.rst import LocalPath, project_command
+
 GENERATOR = "python3 -m talvo.crossings"
 
 # run folders of the offset worst case, under the runs folder
@@ -212,7 +214,7 @@ def circuit_reason(text, root):
 
 
 def read_run(runs, name, config, root="."):
-    command = read_side(runs, name, "command")
+    command = project_command(read_side(runs, name, "command"), root)
     status_text = read_side(runs, name, "status")
     printed = read_side(runs, name, "log").splitlines()
     if not re.fullmatch(r"\d+", status_text):
@@ -571,8 +573,8 @@ def command_line(argv=None):
             return 0
         text = crossing_sections(args.runs, config, args.root) + offset_section(args.runs, config, args.root)
         words = [GENERATOR, *(argv if argv is not None else sys.argv[1:])]
-        write_document(args.out, text, " ".join(words))
-    except CrossingError as error:
+        write_document(args.out, text, project_command(" ".join(words), args.root))
+    except (CrossingError, LocalPath) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     return 0
