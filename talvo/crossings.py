@@ -22,14 +22,14 @@ STEPS_RUN = "offset_steps"
 OUTPUT_FIGURE = "regulation.vout_v"
 FALLING_FIGURE = "pgthresh.fall_v"
 
-# a copied testbench measures the figures of its original
-
+# section titles in order; any other testbench follows under its own name
 BENCH_TITLES = {
     "startup": "Bias start-up",
     "stability": "Loop stability",
     "regulation": "Regulation",
     "pgthresh": "Power-good thresholds",
     "top": "Whole circuit",
+    "short": "Output short",
 }
 
 # A run that gave no value counts as a failure of the circuit only when its
@@ -51,7 +51,9 @@ TOOL_FAILURES = (
     r"(?i)timed out",
 )
 
-ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)(?: on the \w+)?: (.*)$")
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)( on the schematic)?: (.*)$")
+FIGURE = re.compile(r"^(?P<worst>\S+)(?: \S+)? \([^)]*\) at .+?"
+                    r"(?:; (?P<count>\d+) values from (?P<least>\S+) to (?P<greatest>\S+)(?:, \d+ outside)?)?$")
 WHERE = re.compile(r"^(?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)(?: sample (?P<sample>\d+))?$")
 
 
@@ -71,11 +73,6 @@ class Row:
     maximum: float = None
     stretch: bool = False
     unit: str = ""
-    corners: tuple = ()
-
-    @property
-    def limited(self):
-        return self.minimum is not None or self.maximum is not None
 
 
 @dataclass
@@ -92,15 +89,6 @@ class Corner:
 class Config:
     rows: dict
     corners: list
-
-    def limits(self, figure):
-        """The rows that hold a figure, one for each distinct bound, binding rows first."""
-        wanted = figure.lower()
-        found = {}
-        for row in sorted(self.rows.values(), key=lambda row: (row.stretch, bool(row.corners))):
-            if row.limited and row.figure.lower() == wanted:
-                found.setdefault((row.minimum, row.maximum, row.stretch), row)
-        return list(found.values())
 
 
 def load_toml(path):
@@ -124,7 +112,7 @@ def load_config(path, root, own=True):
         if "name" not in entry or "figure" not in entry:
             raise CrossingError(f"{path}: a [[spec]] row lacks its name or figure")
         rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
-                                  entry.get("stretch", False), entry.get("unit", ""), tuple(entry.get("corners", ())))
+                                  entry.get("stretch", False), entry.get("unit", ""))
     for entry in table.get("corner", []):
         if not {"name", "process", "vdd", "temp"} <= set(entry):
             raise CrossingError(f"{path}: a [[corner]] lacks its name, process, vdd or temp")
@@ -147,6 +135,16 @@ class Value:
 
 
 @dataclass
+class Status:
+    """A row as signoff sim printed it."""
+    row: str
+    word: str
+    text: str
+    worst: float = None
+    spread: tuple = ()
+
+
+@dataclass
 class Failure:
     row: str
     reason: str
@@ -159,6 +157,7 @@ class Run:
     command: str
     status: int
     values: list = field(default_factory=list)
+    statuses: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
 
@@ -195,6 +194,21 @@ def read_values(path, config):
     return values
 
 
+def read_status(match, run):
+    """One 'row NAME, STATUS: FIGURE (LIMIT) at WHERE' line."""
+    status = Status(match[1], match[2], match[4])
+    if status.word == "not measured":
+        return status
+    figure = FIGURE.match(status.text)
+    try:
+        status.worst = float(figure["worst"])
+        if figure["count"]:
+            status.spread = (float(figure["least"]), float(figure["greatest"]))
+    except (TypeError, ValueError):
+        raise CrossingError(f"run {run}: garbled line for row {status.row}: {status.text}") from None
+    return status
+
+
 def circuit_reason(text, root):
     """The line of a failed run's logs that shows the circuit failed, or None."""
     logs = []
@@ -225,32 +239,45 @@ def read_run(runs, name, config, root="."):
         raise CrossingError(f"run {name} stopped before signoff sim finished (exit {status}, last line: {tail})")
 
     run = Run(name, command, status, read_values(Path(runs, name, "spec", "values.csv"), config))
-    statuses = {}
     for line in printed:
-        if match := ROW_LINE.match(line):
-            statuses[match[1]] = match[2]
-            if match[2] == "not measured":
-                reason = circuit_reason(match[3], root)
-                if reason is None:
-                    raise CrossingError(f"run {name}: row {match[1]} gave no value, and nothing shows that the "
-                                        f"circuit rather than the tools failed: {match[3]}")
-                run.failures.append(Failure(match[1], reason, match[3].split("; see ")[0]))
-    if missing := sorted({value.row for value in run.values} - set(statuses)):
-        raise CrossingError(f"run {name}: rows {', '.join(missing)} have values but were never printed")
-    if status and not run.failures and "missed" not in statuses.values():
-        raise CrossingError(f"run {name}: signoff sim exited {status} with every row met")
+        if not line.startswith("row "):
+            continue
+        match = ROW_LINE.match(line)
+        if not match:
+            raise CrossingError(f"run {name}: garbled row line: {line}")
+        found = read_status(match, name)
+        if found.row not in config.rows or found.row in run.statuses:
+            raise CrossingError(f"run {name}: row {found.row} is printed twice or is in no configuration")
+        run.statuses[found.row] = found
+        if found.word == "not measured":
+            reason = circuit_reason(found.text, root)
+            if reason is None:
+                raise CrossingError(f"run {name}: row {found.row} gave no value, and nothing shows that the "
+                                    f"circuit rather than the tools failed: {found.text}")
+            run.failures.append(Failure(found.row, reason, found.text.split("; see ")[0]))
+
+    # signoff's line and values.csv must tell of the same rows
+    held = {}
+    for value in run.values:
+        held.setdefault(value.row, []).append(value.value)
+    if missing := sorted(set(held) - set(run.statuses)):
+        raise CrossingError(f"run {name}: rows {', '.join(missing)} have values but no status")
+    for found in run.statuses.values():
+        if found.word == "not measured":
+            continue
+        if not any(math.isclose(found.worst, value, rel_tol=1e-6) for value in held.get(found.row, [])):
+            raise CrossingError(f"run {name}: row {found.row} is printed as {found.worst:g}, which its values lack")
+
+    if status and not run.failures and not any(found.word == "missed" for found in run.statuses.values()):
+        raise CrossingError(f"run {name}: signoff sim exited {status} with no row missed")
     if status not in (0, 1):
         raise CrossingError(f"run {name}: signoff sim exited {status}")
     return run
 
 
 # -----------------------------------------------------------------------------
-# Judging
+# Lines
 # -----------------------------------------------------------------------------
-
-def holds(row, value):
-    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
-
 
 def limit_text(row):
     parts = []
@@ -274,9 +301,13 @@ def figure_text(numbers, unit):
     return f"{number_text(min(numbers), unit)} to {number_text(max(numbers), unit)}"
 
 
-def judge(limit, numbers):
-    met = all(holds(limit, number) for number in numbers)
-    return ("met" if met else "missed") + " (stretch)" * limit.stretch
+def status_text(row, status):
+    """signoff's word for the row, marked as its table.md marks a stretch row."""
+    return status.word + " (stretch)" * row.stretch
+
+
+def sources(run, name):
+    return ", ".join(sorted({value.source for value in run.values if value.row == name}))
 
 
 @dataclass
@@ -291,30 +322,18 @@ class Line:
     source: str = ""
 
 
-def judged_lines(run, crossing, config):
-    """One line for each figure and bound of a run, and one for each failed row."""
-    groups = {}
-    for value in run.values:
-        row = config.rows[value.row]
-        group = groups.setdefault((row.figure, value.where), (row, [], set()))
-        group[1].append(value.value)
-        group[2].add(value.source)
+def run_lines(run, crossing, config):
+    """One line for each row that signoff sim printed, in its order."""
+    failures = {failure.row: failure for failure in run.failures}
     lines = []
-    for (figure, _), (row, numbers, sources) in groups.items():
-        source = ", ".join(sorted(sources))
-        for limit in config.limits(figure) or [None]:
-            if limit is None:
-                lines.append(Line(crossing, figure, figure_text(numbers, row.unit), row.unit, "", "", "measured", source))
-            else:
-                unit = row.unit or limit.unit
-                lines.append(Line(crossing, figure, figure_text(numbers, unit), unit, limit_text(limit), limit.name,
-                                  judge(limit, numbers), source))
-    for failure in run.failures:
-        row = config.rows[failure.row]
-        limits = config.limits(row.figure)
-        limit = limits[0] if limits else None
-        lines.append(Line(crossing, row.figure, "failed", row.unit, limit_text(limit) if limit else "",
-                          limit.name if limit else "", f"failed (circuit): {failure.reason}"))
+    for found in run.statuses.values():
+        row = config.rows[found.row]
+        if found.row in failures:
+            lines.append(Line(crossing, row.figure, "failed", row.unit, limit_text(row), row.name,
+                              f"failed (circuit): {failures[found.row].reason}"))
+        else:
+            lines.append(Line(crossing, row.figure, figure_text(found.spread or [found.worst], row.unit), row.unit,
+                              limit_text(row), row.name, status_text(row, found), sources(run, row.name)))
     return lines
 
 
@@ -337,12 +356,16 @@ def sampled(run, config, figure):
     return found
 
 
+def window_middle(config):
+    for row in config.rows.values():
+        if row.figure == OUTPUT_FIGURE and not row.stretch and None not in (row.minimum, row.maximum):
+            return (row.minimum + row.maximum) / 2
+    raise CrossingError(f"no row bounds {OUTPUT_FIGURE} on both sides")
+
+
 def worst_output(run, config):
     """The sample whose output lies furthest from the middle of the output window."""
-    limits = [row for row in config.limits(OUTPUT_FIGURE) if not row.stretch]
-    if not limits or limits[0].minimum is None or limits[0].maximum is None:
-        raise CrossingError(f"no row bounds {OUTPUT_FIGURE} on both sides")
-    middle = (limits[0].minimum + limits[0].maximum) / 2
+    middle = window_middle(config)
     worst = max(sampled(run, config, OUTPUT_FIGURE), key=lambda value: (abs(value.value - middle), -value.sample))
     return Draw(worst.sample, worst.value, worst.where)
 
@@ -368,35 +391,32 @@ def samples_needed(runs, config, root="."):
 
 
 def step_table(run, config, draws):
-    """Nominal and chosen-sample figures of the step benches against their bounds."""
-    rows = {}
+    """Every figure of the step run at the nominal point and the chosen draws, a line for each printed row."""
+    figures = {}
     for value in run.values:
         row = config.rows[value.row]
-        entry = rows.setdefault(row.figure, {"unit": row.unit, "nominal": [], "samples": {}, "sources": set()})
-        entry["sources"].add(value.source)
+        entry = figures.setdefault(row.figure, {"unit": row.unit, "nominal": [], "samples": {}})
         if value.sample is None:
             entry["nominal"].append(value.value)
         else:
             entry["samples"].setdefault(value.sample, []).append(value.value)
     lines = []
-    for figure, entry in rows.items():
-        if not entry["samples"]:
-            continue
+    for figure, entry in figures.items():
         if not entry["nominal"]:
             raise CrossingError(f"run {run.name}: no nominal value of {figure}")
-        chosen = []
-        for draw in draws:
-            if draw.sample not in entry["samples"]:
-                raise CrossingError(f"run {run.name}: sample {draw.sample} of {figure} is missing")
-            chosen.append(entry["samples"][draw.sample])
-        for limit in config.limits(figure) or [None]:
-            unit = entry["unit"] or (limit.unit if limit else "")
-            status = "measured" if limit is None else judge(limit, [number for numbers in chosen for number in numbers])
-            lines.append([figure, figure_text(entry["nominal"], unit), *(figure_text(numbers, unit) for numbers in chosen),
-                          unit, limit_text(limit) if limit else "", limit.name if limit else "",
-                          ", ".join(sorted(entry["sources"])), status])
+        chosen = ["-"] * len(draws)
+        if entry["samples"]:
+            for index, draw in enumerate(draws):
+                if draw.sample not in entry["samples"]:
+                    raise CrossingError(f"run {run.name}: sample {draw.sample} of {figure} is missing")
+                chosen[index] = figure_text(entry["samples"][draw.sample], entry["unit"])
+        for found in run.statuses.values():
+            row = config.rows[found.row]
+            if row.figure == figure:
+                lines.append([figure, figure_text(entry["nominal"], entry["unit"]), *chosen, entry["unit"],
+                              limit_text(row), row.name, sources(run, row.name), status_text(row, found)])
     if not lines:
-        raise CrossingError(f"run {run.name}: no sampled step figures")
+        raise CrossingError(f"run {run.name}: no step figures")
     return lines
 
 
@@ -428,22 +448,18 @@ def crossing_sections(runs, config, root):
         if stray := {value.where.split()[0] for value in run.values} - {name}:
             raise CrossingError(f"run {name} holds values of {', '.join(sorted(stray))}")
 
-    # every crossing must bear the same figures
-    figures = {name: {config.rows[row].figure for row in [value.row for value in run.values]
-                      + [failure.row for failure in run.failures]} for name, run in loaded.items()}
-    every = set().union(*figures.values())
-    for name, found in figures.items():
-        if lacking := sorted(every - found):
-            raise CrossingError(f"run {name} lacks {', '.join(lacking)}, which other crossings have")
+    # every crossing must print the same rows
+    every = set().union(*(run.statuses for run in loaded.values()))
+    for name, run in loaded.items():
+        if lacking := sorted(every - set(run.statuses)):
+            raise CrossingError(f"run {name} lacks rows {', '.join(lacking)}, which other crossings have")
 
     text = [heading("1. Crossings", "-")]
     text.append(
         "Talvo regulates 1.20 V from an input of 1.8 to 3.0 V over -40 to 85 C. "
         f"The sign-off corners ({', '.join(corner.name for corner in signed)}) move temperature, input and "
         "passives together with the transistors. The crossings below take the other ends of those ranges, "
-        "and each runs the shortest testbench of every block once, without mismatch: "
-        "startup for the bias, stability and regulation for the amplifier and pass device, pgthresh for "
-        "the power-good comparator and top for the whole circuit.\n"
+        "and each runs the testbenches named in its command once, without mismatch.\n"
     )
     text.append("The crossings are listed in the next table. Passives are given as res/cap/hbt.\n")
     text.append(table(["Crossing", "Process", "Temperature (C)", "Input (V)", "Passives"],
@@ -451,22 +467,22 @@ def crossing_sections(runs, config, root):
     text.append("Each crossing was run once by the command in the next table.\n")
     text.append(table(["Crossing", "Command"], [[name, f"``{run.command}``"] for name, run in loaded.items()]))
 
-    lines = [line for name, run in loaded.items() for line in judged_lines(run, name, config)]
+    lines = [line for name, run in loaded.items() for line in run_lines(run, name, config)]
     text.append(heading("2. Results", "-"))
     text.append(
-        "Each figure is held to the row of the specification or of the project that bears the same figure, "
-        "named in the Row column. A nominal run of a row that is judged over mismatch samples is held to "
-        "that row's bounds. The Netlist column says whether the figure comes from the schematic or an "
-        "extracted layout, as signoff reports it.\n"
+        "Each line gives a row that signoff sim printed at the crossing, with the status it printed. "
+        "The value is the row's figure, or its least and greatest figure where the row holds several. "
+        "A row without a limit is only measured. The Netlist column says whether the figure comes from "
+        "the schematic or an extracted layout, as signoff reports it.\n"
     )
     misses = [line for line in lines if not line.status.startswith(("met", "measured"))]
     if misses:
-        text.append("The next table lists every figure that missed or failed at a crossing.\n")
+        text.append("The next table lists every row that missed or failed at a crossing.\n")
         text.append(table(["Crossing", "Figure", "Value", "Unit", "Limit", "Row", "Netlist", "Status"],
                           [[line.crossing, line.figure, line.value, line.unit, line.limit, line.row, line.source,
                             line.status] for line in misses]))
     else:
-        text.append("Every figure met its row at every crossing.\n")
+        text.append("No row missed or failed at any crossing.\n")
 
     order = list(BENCH_TITLES)
     benches = sorted(dict.fromkeys(line.figure.rpartition(".")[0] for line in lines),
@@ -480,6 +496,10 @@ def crossing_sections(runs, config, root):
                             line.row, line.source, line.status]
                            for line in lines if line.figure.rpartition(".")[0] == bench]))
     return text
+
+
+def command_table(runs):
+    return table(["Run", "Command"], [[run.name, f"``{run.command}``"] for run in runs])
 
 
 def failure_table(runs):
@@ -501,7 +521,7 @@ def offset_section(runs, config, root):
                     "no worst draw can be chosen and the load and input steps were not run.\n")
         text.append(failure_table([regulation, comparator]))
         text.append("The runs were made by the commands in the next table.\n")
-        text.append(table(["Run", "Command"], [[run.name, f"``{run.command}``"] for run in (regulation, comparator)]))
+        text.append(command_table((regulation, comparator)))
         return text
 
     steps = read_run(runs, STEPS_RUN, config, root)
@@ -509,7 +529,7 @@ def offset_section(runs, config, root):
         text.append("Samples of the step run failed in the circuit, as the next table shows.\n")
         text.append(failure_table([steps]))
         text.append("The runs were made by the commands in the next table.\n")
-        text.append(table(["Run", "Command"], [[run.name, f"``{run.command}``"] for run in (regulation, comparator, steps)]))
+        text.append(command_table((regulation, comparator, steps)))
         return text
     output, falling = worst_output(regulation, config), worst_falling(comparator, config)
     needed = max(output.sample, falling.sample, 2)
@@ -532,9 +552,11 @@ def offset_section(runs, config, root):
         f"signoff numbers its draws from 1, and a run of N samples draws 1 to N, so the steps were run with "
         f"{needed} samples and the two chosen ones are read from them. The commands are given in the next table.\n"
     )
-    text.append(table(["Run", "Command"], [[run.name, f"``{run.command}``"] for run in (regulation, comparator, steps)]))
-    text.append("The step figures at the nominal point and at the two draws are given in the next table. "
-                "The status holds for both draws.\n")
+    text.append(command_table((regulation, comparator, steps)))
+    text.append("The step figures at the nominal point and at the two draws are given in the next table, a line "
+                "for each row that signoff sim printed, with its status. The rows of the specification and the "
+                "project hold the nominal point, and the offset rows every drawn sample. A figure that no offset "
+                "row samples is given at the nominal point alone.\n")
     text.append(table(["Figure", "Nominal", f"Sample {output.sample}", f"Sample {falling.sample}", "Unit", "Limit",
                        "Row", "Netlist", "Status"], step_table(steps, config, [output, falling])))
     return text

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import fnmatch
 import hashlib
 import json
 import math
@@ -38,6 +37,11 @@ CONDITIONS = {
 }
 
 WHERE = re.compile(r"^(?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)(?: sample (?P<sample>\d+))?$")
+# signoff's text of a measured row, its note on a stretch row, and its item on a row without a layout
+FIGURE = re.compile(r"^(?P<worst>\S+)(?: \S+)? \([^)]*\) at (?P<where>.+?)"
+                    r"(?:; \d+ values from \S+ to \S+(?:, \d+ outside)?)?$")
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
+NO_LAYOUT = re.compile(r"has no layout yet; ((?:met|missed|measured|not measured)(?: on the schematic)?)$")
 SCHEMATIC_NOTE = re.compile(r"^(?P<cells>[\w, ]+): simulated from the SPICE netlist")
 
 
@@ -114,28 +118,6 @@ def load_config(name, root):
     return Config(name, rows, benches, list(dict.fromkeys(cells)), drawn)
 
 
-def read_pending(path):
-    if not Path(path).is_file():
-        raise DatasheetError(f"{path}: no pending list")
-    pending = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split(None, 1)
-        if len(fields) != 2:
-            raise DatasheetError(f"{path}:{number}: a key without its reason")
-        pending[fields[0]] = fields[1].strip()
-    return pending
-
-
-def pending_reason(pending, config, row):
-    """The reason a row is open: its own key, or a key naming its bench."""
-    for key, reason in pending.items():
-        if fnmatch.fnmatchcase(f"{config}:spec:{row.name}", key) or key == row.bench:
-            return reason
-    return None
-
-
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -147,6 +129,14 @@ class Value:
 
 
 @dataclass
+class Status:
+    """signoff's word on one row, with its text and the reason it is open."""
+    word: str
+    text: str
+    pending: str = ""
+
+
+@dataclass
 class Run:
     folder: Path
     name: str
@@ -154,6 +144,7 @@ class Run:
     figures: dict
     notes: list
     inputs: dict
+    items: dict
     values: dict = field(default_factory=dict)
 
 
@@ -164,7 +155,11 @@ def read_report(folder):
     try:
         report = json.loads(path.read_text())
         spec = report["checks"]["spec"]
-        return report["name"], report["verdict"], report["figures"], spec.get("notes", []), report.get("inputs", {})
+        items = {item["name"]: item for item in spec["items"]}
+        if not all(isinstance(item["status"], str) and isinstance(item["text"], str) for item in items.values()):
+            raise TypeError("an item's status or text is not a string")
+        return Run(Path(folder), report["name"], report["verdict"], report["figures"], spec.get("notes", []),
+                   report.get("inputs", {}), items)
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: garbled report ({error.__class__.__name__}: {error})") from None
 
@@ -192,11 +187,34 @@ def read_values(path):
 
 
 def read_run(folder):
-    folder = Path(folder)
-    name, verdict, figures, notes, inputs = read_report(folder)
-    run = Run(folder, name, verdict, figures, notes, inputs)
-    run.values = read_values(folder / "spec" / "values.csv")
+    run = read_report(folder)
+    run.values = read_values(run.folder / "spec" / "values.csv")
     return run
+
+
+def signoff_status(row, run):
+    """A binding row's spec item, or the note signoff leaves on a stretch row."""
+    where = f"{run.folder}/report.json"
+    if row.stretch:
+        for note in run.notes:
+            if (match := STRETCH_NOTE.match(note)) and match[1] == row.name:
+                return Status(match[2], match[3])
+        raise DatasheetError(f"{where}: no note on stretch row {row.name}")
+
+    item = run.items.get(row.name)
+    if item is None:
+        raise DatasheetError(f"{where}: the spec check has no item {row.name}")
+    pending = item.get("pending", "")
+    if match := NO_LAYOUT.search(item["text"]):
+        own = run.items.get(f"{row.name}/schematic")
+        if own is None:
+            raise DatasheetError(f"{where}: item {row.name} has no layout and no item {row.name}/schematic")
+        return Status(match[1], own["text"], pending)
+    if item["status"] == "pass" or item["status"] == "fail" and FIGURE.match(item["text"]):
+        return Status("met" if item["status"] == "pass" else "missed", item["text"], pending)
+    if item["status"] in ("fail", "error"):
+        return Status("not measured", item["text"], pending)
+    raise DatasheetError(f"{where}: item {row.name} has status {item['status']!r}")
 
 
 def project_root(folder, root=None):
@@ -283,25 +301,19 @@ def places(values, target):
     return " and ".join(found)
 
 
-def worst(row, values):
-    """The worst value of a row and where it was read, as (low, high) for a two-sided row.
+def ends(row, values, figure, where):
+    """signoff's worst figure and where it was read, or a two-sided row's lowest and highest value.
 
-    A one-sided row gives the value nearest its limit. A two-sided row gives
-    its lowest and highest values, each with its place.
+    The figure must be one of the values, read where signoff says.
     """
-    if not values:
-        raise DatasheetError(f"row {row.name}: no values")
-    lowest = min(value.value for value in values)
-    highest = max(value.value for value in values)
+    if not any(value.where == where and math.isclose(value.value, figure, rel_tol=1e-9, abs_tol=1e-15)
+               for value in values):
+        raise DatasheetError(f"row {row.name}: report gives {figure:g} at {where}, which values.csv lacks")
     if row.minimum is not None and row.maximum is not None:
+        lowest = min(value.value for value in values)
+        highest = max(value.value for value in values)
         return (lowest, places(values, lowest)), (highest, places(values, highest))
-    if row.maximum is not None:
-        return (highest, places(values, highest)),
-    return (lowest, places(values, lowest)),
-
-
-def within(row, value):
-    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
+    return (figure, places(values, figure)),
 
 
 def cells_of_deck(deck, cells):
@@ -354,41 +366,42 @@ def source(row, config, run, root):
             f"schematic {joined([BLOCKS.get(cell, cell) for cell in drawn_only])}")
 
 
-def judge(row, config, run, pending, root):
+def row_line(row, config, run, root):
+    status = signoff_status(row, run)
     values = run.values.get(row.name, [])
-    reason = pending_reason(pending, config.name, row)
-    figure = run.figures.get(f"spec.{row.name}")
     limit = limit_text(row)
     origin = source(row, config, run, root)
 
-    if not values or figure is None:
-        if reason is None:
-            raise DatasheetError(f"{config.name}: row {row.name} has no figure in {run.folder} and is not pending")
-        return Line(row, limit, "not measured", [reason], origin, "pending")
+    if status.word == "not measured":
+        if not status.pending:
+            raise DatasheetError(f"{config.name}: row {row.name} has no figure in {run.folder} and is not "
+                                 f"pending: {status.text}")
+        return Line(row, limit, "not measured", [status.pending], origin, "pending")
 
-    ends = worst(row, values)
-    if not any(math.isclose(value, figure, rel_tol=1e-9, abs_tol=1e-15) for value, _ in ends):
-        raise DatasheetError(f"{config.name}: row {row.name}: report gives {figure}, values.csv's worst is "
-                             f"{' and '.join(f'{value:g}' for value, _ in ends)}")
+    figure = run.figures.get(f"spec.{row.name}", run.figures.get(f"spec.{row.name}.schematic"))
+    found = FIGURE.match(status.text)
+    if figure is None or not found or not values:
+        raise DatasheetError(f"{config.name}: row {row.name} is {status.word} in {run.folder}, without its figure "
+                             "in report.json or its values in values.csv")
+    try:
+        printed = float(found["worst"])
+    except ValueError:
+        raise DatasheetError(f"{config.name}: row {row.name}: garbled text {status.text!r}") from None
+    if not math.isclose(printed, figure, rel_tol=1e-6):
+        raise DatasheetError(f"{config.name}: row {row.name}: report.json gives {figure:g} and its text {printed:g}")
+    worst = ends(row, values, figure, found["where"])
     unit = f" {row.unit}" if row.unit else ""
     count = not row.unit
-    if len(ends) == 2 and ends[0][0] != ends[1][0]:
-        text = f"{number(ends[0][0], count)} to {number(ends[1][0], count)}{unit}"
-        where = [ends[0][1]] if ends[0][1] == ends[1][1] else [f"low at {ends[0][1]}", f"high at {ends[1][1]}"]
+    if len(worst) == 2 and worst[0][0] != worst[1][0]:
+        text = f"{number(worst[0][0], count)} to {number(worst[1][0], count)}{unit}"
+        where = [worst[0][1]] if worst[0][1] == worst[1][1] else [f"low at {worst[0][1]}", f"high at {worst[1][1]}"]
     else:
-        text = f"{number(ends[0][0], count)}{unit}"
-        where = [ends[0][1]]
+        text = f"{number(worst[0][0], count)}{unit}"
+        where = [worst[0][1]]
     if config.benches.get(row.bench, {}).get("no_corners"):
         where = ["no corner"]
-
-    met = all(within(row, value) for value, _ in ends)
-    if met:
-        status = "met (stretch)" if row.stretch else "met"
-    elif row.stretch:
-        status = "stretch missed"
-    else:
-        status = "missed, pending" if reason else "missed"
-    return Line(row, limit, text, where, origin, status)
+    words = status.word + " (stretch)" * row.stretch + ", pending" * bool(status.pending)
+    return Line(row, limit, text, where, origin, words)
 
 
 # -----------------------------------------------------------------------------
@@ -441,8 +454,7 @@ def build(run_folders, out, readme=None, root=None, command="make tables"):
         run = read_run(folder)
         project = project_root(folder, root)
         config = load_config(run.name, project)
-        pending = read_pending(Path(project, "signoff", "pending"))
-        lines = [judge(row, config, run, pending, project) for row in config.rows]
+        lines = [row_line(row, config, run, project) for row in config.rows]
         commit, changed = run_origin(run, project)
         runs.append((run, commit, changed))
         locked = [line for line in lines if line.row.locked]

@@ -2,6 +2,7 @@
 # test_datasheet.py : datasheet tables on a small signoff run
 # =============================================================================
 
+import json
 import shutil
 from pathlib import Path
 
@@ -42,11 +43,15 @@ def write_values(root, lines):
     (root / "runs" / "demo" / "spec" / "values.csv").write_text("\n".join([HEADER] + lines) + "\n")
 
 
-def set_figure(root, name, value):
+def edit_report(root, change):
     path = root / "runs" / "demo" / "report.json"
-    text = path.read_text()
-    old = next(line for line in text.splitlines() if f'"spec.{name}"' in line)
-    path.write_text(text.replace(old, old.split(":")[0] + f": {value},"))
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+def spec_item(report, name):
+    return next(item for item in report["checks"]["spec"]["items"] if item["name"] == name)
 
 
 # -----------------------------------------------------------------------------
@@ -64,24 +69,49 @@ def test_known_answer(case):
     assert cells(limits, "output")[1:5] == ["1.164 to 1.236 V", "1.1950 to 1.2074 V", "| low at slow_cold, sample 2",
                                             "| high at typical, sample 1"]
     assert cells(own, "rejection")[2:] == ["22.900 dB", "slow_cold", "extracted bias, schematic pass device",
-                                           "stretch missed"]
+                                           "missed (stretch)"]
     assert cells(own, "failures")[2:] == ["0", "no corner", "Icarus", "met"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_in_both_orders(case, order):
-    lines = ["undershoot,typical vdd=1.8,120.0,mV,schematic", "undershoot,slow_cold vdd=1.8,80.0,mV,schematic",
-             "margin,typical,44.0,deg,schematic", "margin,slow_cold,61.0,deg,schematic",
-             "output,typical sample 1,1.2074,V,schematic", "output,slow_cold sample 2,1.195,V,schematic",
+def test_two_sided_ends_in_both_orders(case, order):
+    lines = ["undershoot,typical vdd=1.8,75.4,mV,schematic", "undershoot,slow_cold vdd=1.8,90.5,mV,schematic",
+             "margin,typical,62.2,deg,schematic", "margin,slow_cold,50.5,deg,schematic",
+             "output,typical sample 1,1.2074,V,schematic", "output,slow_cold sample 2,1.171,V,schematic",
+             "output,fast_hot sample 3,1.2001,V,schematic",
              "rejection,typical,30.5,dB,schematic", "rejection,slow_cold,22.9,dB,schematic",
              "failures,typical,0.0,,configured"]
     write_values(case, lines[::order])
-    set_figure(case, "undershoot", 120.0)
-    set_figure(case, "margin", 44.0)
     limits, _ = make(case)
-    assert cells(limits, "undershoot")[2:4] == ["120.00 mV", "typical, VIN 1.8 V"]
-    assert cells(limits, "margin")[2:4] == ["44.000 deg", "typical"]
-    assert cells(limits, "margin")[-1] == "missed"
+    assert cells(limits, "output")[2:5] == ["1.1710 to 1.2074 V", "| low at slow_cold, sample 2",
+                                            "| high at typical, sample 1"]
+    assert cells(limits, "undershoot")[2:4] == ["90.500 mV", "slow_cold, VIN 1.8 V"]
+
+
+# -----------------------------------------------------------------------------
+# Statuses as signoff gave them
+# -----------------------------------------------------------------------------
+
+def test_status_is_read_from_the_item(case):
+    # 90.5 mV meets 200 mV, and signoff's word still stands
+    edit_report(case, lambda report: spec_item(report, "undershoot").update(status="fail"))
+    limits, _ = make(case)
+    assert cells(limits, "undershoot")[-1] == "missed"
+
+
+def test_open_item_is_marked_pending(case):
+    edit_report(case, lambda report: spec_item(report, "margin").update(status="fail", pending="redesign"))
+    limits, _ = make(case)
+    assert cells(limits, "margin")[-1] == "missed, pending"
+
+
+def test_stretch_status_is_read_from_the_note(case):
+    def met(report):
+        notes = report["checks"]["spec"]["notes"]
+        notes[0] = notes[0].replace("rejection, missed on", "rejection, met on")
+    edit_report(case, met)
+    _, own = make(case)
+    assert cells(own, "rejection")[-1] == "met (stretch)"
 
 
 def test_pending_row_prints_as_pending(case):
@@ -91,25 +121,54 @@ def test_pending_row_prints_as_pending(case):
 
 
 # -----------------------------------------------------------------------------
-# Bad input
+# Missing and garbled input
 # -----------------------------------------------------------------------------
 
-def test_missing_figure_fails(case):
-    text = (case / "runs" / "demo" / "spec" / "values.csv").read_text()
-    write_values(case, [line for line in text.splitlines()[1:] if not line.startswith("margin,")])
-    with pytest.raises(DatasheetError, match="row margin has no figure"):
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report["checks"]["spec"]["items"].pop(0), "the spec check has no item undershoot"),
+    (lambda report: report["checks"]["spec"]["notes"].pop(0), "no note on stretch row rejection"),
+    (lambda report: report["checks"].pop("spec"), "garbled report"),
+    (lambda report: report["figures"].pop("spec.margin"), "row margin is met .* without its figure"),
+    (lambda report: spec_item(report, "model_agreement").pop("pending"), "model_agreement .* is not pending"),
+])
+def test_missing_report_part_fails(case, change, message):
+    edit_report(case, change)
+    with pytest.raises(DatasheetError, match=message):
         make(case)
 
 
-def test_missing_figure_of_unlisted_row_fails_even_if_bench_missing(case):
-    (case / "signoff" / "pending").write_text("")
-    with pytest.raises(DatasheetError, match="model_agreement"):
+def test_missing_values_fail(case):
+    text = (case / "runs" / "demo" / "spec" / "values.csv").read_text()
+    write_values(case, [line for line in text.splitlines()[1:] if not line.startswith("margin,")])
+    with pytest.raises(DatasheetError, match="row margin is met .* without its figure"):
+        make(case)
+
+
+def test_figure_and_text_must_agree(case):
+    edit_report(case, lambda report: report["figures"].update({"spec.undershoot": 75.4}))
+    with pytest.raises(DatasheetError, match="undershoot: report.json gives 75.4 and its text 90.5"):
         make(case)
 
 
 def test_report_and_values_must_agree(case):
-    set_figure(case, "undershoot", 75.4)
+    def moved(report):
+        report["figures"]["spec.undershoot"] = 75.4
+        spec_item(report, "undershoot")["text"] = "75.4 mV (at most 200) at slow_cold vdd=1.8"
+    edit_report(case, moved)
+    with pytest.raises(DatasheetError, match="undershoot: report gives 75.4 at slow_cold vdd=1.8"):
+        make(case)
+
+
+@pytest.mark.parametrize("text", ["ninety mV (at most 200) at slow_cold vdd=1.8", "90.5 mV at slow_cold vdd=1.8"])
+def test_garbled_item_text_fails(case, text):
+    edit_report(case, lambda report: spec_item(report, "undershoot").update(text=text))
     with pytest.raises(DatasheetError, match="undershoot"):
+        make(case)
+
+
+def test_unknown_item_status_fails(case):
+    edit_report(case, lambda report: spec_item(report, "undershoot").update(status="ok"))
+    with pytest.raises(DatasheetError, match="status 'ok'"):
         make(case)
 
 
@@ -123,8 +182,10 @@ def test_garbled_values_fail(case, text):
         make(case)
 
 
-def test_garbled_report_fails(case):
-    (case / "runs" / "demo" / "report.json").write_text('{"name": "demo"')
+@pytest.mark.parametrize("text", ['{"name": "demo"', '{"name": "demo", "verdict": "PASS", "figures": {}, '
+                                  '"checks": {"spec": {"items": [{"name": "undershoot"}]}}}'])
+def test_garbled_report_fails(case, text):
+    (case / "runs" / "demo" / "report.json").write_text(text)
     with pytest.raises(DatasheetError, match="garbled report"):
         make(case)
 

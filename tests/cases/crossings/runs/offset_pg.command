@@ -1,1 +1,1 @@
-signoff sim config.toml pgthresh --corner slow_cold --samples 3 -j 2 --out runs/offset_pg
+signoff sim config.toml --schematic pgthresh --corner slow_cold --samples 3 -j 2 --out runs/offset_pg

@@ -1,1 +1,1 @@
-signoff sim config.toml loadstep --corner slow_cold --samples 3 -j 2 --out runs/offset_steps
+signoff sim config.toml --schematic loadstep --corner slow_cold --samples 3 -j 2 --out runs/offset_steps
