@@ -66,8 +66,8 @@ CROSS         = build/cross
 CROSS_CONFIG  = crossings/talvo_crossings.toml
 # on the schematic, since the extracted core runs about four times slower
 CROSS_SIM     = signoff sim $(CROSS_CONFIG) --schematic
-CROSSINGS     = ss_hot_low ff_cold_high ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
-CROSS_BENCHES = startup stability regulation pgthresh top
+CROSSINGS     = ss_hot_low ff_cold_high ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs ff_cold_wcs ss_hot_bcs
+CROSS_BENCHES = startup stability regulation pgthresh top short
 CROSS_REPORT  = $(PYTHON) -m talvo.crossings report --config $(CROSS_CONFIG) --runs $(CROSS) --out doc/crossings.rst
 
 # $(call cross_run,NAME,ARGUMENTS) runs one signoff sim into $(CROSS)/NAME and

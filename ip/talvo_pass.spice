@@ -2,7 +2,7 @@
 * talvo_pass.spice : PMOS pass device and rppd feedback divider
 * ==============================================================================
 
-.subckt talvo_pass vin gate vout gnd fb pg_rise pg_fall
+.subckt talvo_pass vin gate vout gnd fb pg_rise pg_fall pbias
 
 * ------------------------------------------------------------------------------
 * Pass device
@@ -12,6 +12,43 @@
 * 25% for the ASK dip and keeps the gate above the EA cascode floor
 xmp vout gate vin vin sg13_hv_pmos w=600u l=0.4u ng=60
 + as=117p ad=114p ps=643.4u pd=622.8u
+
+* ------------------------------------------------------------------------------
+* Current limit
+* ------------------------------------------------------------------------------
+
+* One 2 um finger at the pass device's length carries 1/300 of its current,
+* 17 uA at 5 mA.
+xms  ls   gate vin vin sg13_hv_pmos w=2u l=0.4u
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The sense current fills a reference share (four N units on one P unit, 20 uA)
+* and 27 kohm of rppd before ls reaches the threshold of xmnx, near 45 uA. The
+* share rises with temperature and the resistor's part, set by an NMOS
+* threshold, falls, so the limit spans 1.7 to 1 over the corners and crossings.
+* A reference share alone spanned 2.3 to 1.
+xmrp nth  pbias vin vin sg13_hv_pmos w=4u l=2u
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn nth  nth  gnd gnd sg13_hv_nmos w=2u l=2u
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmth ls   nth  gnd gnd sg13_hv_nmos w=8u l=2u
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrs1 ls   rs1  gnd rppd w=0.5u l=12.8u b=0
+xrs2 rs1  rs2  gnd rppd w=0.5u l=12.8u b=0
+xrs3 rs2  rs3  gnd rppd w=0.5u l=12.8u b=0
+xrs4 rs3  gnd  gnd rppd w=0.5u l=12.8u b=0
+
+* The excess is mirrored ten times onto the gate against the amplifier's pull
+* down of 10 to 25 uA. Every node but the gate is a diode, so the loop has one
+* slow pole and settles without ringing when a short is applied or removed.
+xmnx ls   ls   gnd gnd sg13_hv_nmos w=2u l=1u
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmny pm   ls   gnd gnd sg13_hv_nmos w=2u l=1u
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd pm   pm   vin vin sg13_hv_pmos w=2u l=0.4u
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpu gate pm   vin vin sg13_hv_pmos w=20u l=0.4u
++ as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ------------------------------------------------------------------------------
 * Feedback divider
@@ -53,5 +90,11 @@ xcwo  vout gnd  cparasitic c=80f
 xcwf  fb   gnd  cparasitic c=8f
 xcwr  pg_rise gnd cparasitic c=5f
 xcwl  pg_fall gnd cparasitic c=5f
+
+* limiter nodes beside the pass fingers, pbias run from the bias
+xcwls ls    gnd cparasitic c=5f
+xcwnt nth   gnd cparasitic c=3f
+xcwpm pm    vin cparasitic c=5f
+xcwpb pbias vin cparasitic c=10f
 
 .ends talvo_pass

@@ -111,10 +111,31 @@ xmqn pgq pgb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
+* Output collapse detector
+* ------------------------------------------------------------------------------
+
+* vok falls once VOUT drops below about 0.7 V, which resets the arm latch, so
+* rst_n holds the sequencer in reset when the output returns. A quarter P unit
+* (1.25 uA) against a 1/1 NMOS trips near its threshold plus 0.13 V. ok low
+* holds vlo at VIN, so vok never floats in power-down.
+xmdp vlo pbias vin vin sg13_hv_pmos w=1u l=2u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdn vlo vout  gnd gnd sg13_hv_nmos w=1u l=1u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdh vlo ok    vin vin sg13_hv_pmos w=1u l=0.4u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmvp vok vlo vin vin sg13_hv_pmos w=1u l=0.4u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvn vok vlo gnd gnd sg13_hv_nmos w=0.5u l=0.45u
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
 * Arm latch
 * ------------------------------------------------------------------------------
 
-* qb = not (ok and (pgq or q)), so ok low resets it whatever pgq does
+* qb = not (ok and vok and (pgq or q)), so ok or vok low resets it whatever
+* pgq does
 xmlp1 qb  ok  vin vin sg13_hv_pmos w=1u l=0.4u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlp2 lm  pgq vin vin sg13_hv_pmos w=1u l=0.4u
@@ -125,8 +146,12 @@ xmln1 qb  pgq ln  gnd sg13_hv_nmos w=0.5u l=0.45u
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmln2 qb  q   ln  gnd sg13_hv_nmos w=0.5u l=0.45u
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmln3 ln  ok  gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+xmln3 ln  ok  lv  gnd sg13_hv_nmos w=0.5u l=0.45u
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmln4 lv  vok gnd gnd sg13_hv_nmos w=0.5u l=0.45u
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlp4 qb  vok vin vin sg13_hv_pmos w=1u l=0.4u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xmlqp q qb vin vin sg13_hv_pmos w=1u l=0.4u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -170,5 +195,11 @@ xcwpb pgb   gnd cparasitic c=5f
 xcwpq pgq   gnd cparasitic c=5f
 xcwq  q     gnd cparasitic c=5f
 xcwqb qb    gnd cparasitic c=5f
+xcwlv lv    gnd cparasitic c=2f
+
+* detector, its VOUT run from the pass device
+xcwvl vlo   gnd cparasitic c=5f
+xcwvk vok   gnd cparasitic c=5f
+xcwvo vout  gnd cparasitic c=10f
 
 .ends talvo_pg

@@ -27,7 +27,7 @@ xea   vin 0 en enb bgood vref fb x vcc pbias nbias talvo_ea
 vcc   vcc vout dc 0 ac 0
 vt    y x dc 0 ac 0
 it    0 x dc 0 ac 0
-xpass vin y vout 0 fb pg_rise pg_fall talvo_pass
+xpass vin y vout 0 fb pg_rise pg_fall pbias talvo_pass
 xpgr  pg_rise 0 cparasitic c=20f
 xpgf  pg_fall 0 cparasitic c=20f
 xcout vout 0 cap_cmim w=70u l=70u m=41

@@ -10,7 +10,10 @@ talvo model fit, pass device sweep
 vsupply vin  0 1.8
 vgate   gate 0 dc 1.3
 vdrain  vout 0 dc 1.2
-xpass vin gate vout 0 fb pg_rise pg_fall talvo_pass
+* pbias at VIN holds the limit's reference branch off, so the supply current
+* is the pass device's and the divider's alone. The limit then rests on its
+* sense resistor, above the fitted range.
+xpass vin gate vout 0 fb pg_rise pg_fall vin talvo_pass
 
 .control
 set num_threads=1

@@ -1,0 +1,40 @@
+* talvo short : output shorted to ground for 10 us at a 5 mA load
+
+.include $ROOT/ip/talvo_ldo.spice
+.include $ROOT/benches/drive.spice
+.include $ROOT/benches/sequencer.spice
+.include sg13g2_stdcell.spice
+
+vsupply vin_src 0 pwl(0 0 0.2u {vdd})
+venable en_src  0 pwl(0 0 1u 0 1.01u {vdd})
+xdrive  vin_src en_src vin en vref clk 0 talvo_drive
+
+* the output current is read through vprobe, between the pin and the load
+xldo   vin 0 vpin en vref pg rst_n talvo_ldo
+vprobe vpin vout 0
+xcout  vout 0 cap_cmim w=70u l=70u m=41
+iload  vout 0 5m
+
+* The short is a 400 um kit NMOS, driven to 3 V through 1 kohm with 10 ns
+* edges, from 15 to 25 us. It holds the output under 0.1 V against 20 mA.
+vshort sdrive 0 pwl(0 0 15u 0 15.01u 3 25u 3 25.01u 0)
+rshort sdrive sgate 1k
+xshort vout sgate 0 0 sg13_hv_nmos w=400u l=0.45u ng=40
++ as=76p ad=68p ps=428u pd=407u
+
+* The sequencer wakes with ready = 1 and count = 8 whenever the output
+* returns while rst_n is high, so a missing reset shows as an early READY.
+xseq   clk rst_n pg ready vout 0 talvo_seq_powerup_harness
+xready ready 0 cparasitic c=20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(sdrive) v(clk) v(pg) v(ready) i(vprobe)
+* start from zero as VIN ramps up, since the power-down operating point can
+* fail at slow_cold
+tran 5n 37u uic
+wrdata short.txt v(vout) v(sdrive) v(clk) v(pg) v(ready) i(vprobe)
+.endc
+.end
