@@ -140,10 +140,12 @@ talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 6
             load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
             compensation to VOUT, 0.45 pF VIN feed-forward (drawn,       talvo_pg
             50,609 um2)
-talvo_pass  600/0.4 um PMOS pass device, 8 kohm rppd divider with        150 uA
-            taps fb, pg_rise and pg_fall
+talvo_pass  600/0.4 um PMOS pass device, output current limit from a     150 uA
+            1/300 sense device, 8 kohm rppd divider with taps fb,
+            pg_rise and pg_fall
 talvo_pg    comparator of VREF against the tap its output selects,       see above
-            reset-dominant arm latch, VOUT-powered outputs
+            reset-dominant arm latch, output-collapse detector,
+            VOUT-powered outputs
 talvo_seq   wake-up sequencer (SystemVerilog), VOUT domain               from VOUT
 =========== ============================================================ ===========
 
@@ -162,6 +164,17 @@ after pg.
 READY clears at the second of two consecutive low reads of pg, and at once
 when EN falls. A dip that holds pg low for less than one clock period never
 clears it.
+
+A sense device at 1/300 of the pass device compares its current with a
+reference share and a resistor. Above the limit its excess is mirrored onto
+the pass gate, so a short to ground draws 11.2 to 15.2 mA over the three
+corners at 1.8 and 3.0 V of input (short bench on the schematic of the pass
+device and the power-good block with the core drawn). While the output is
+held low the amplifier saturates, and once the short is removed Cc throttles
+the gate as at wake-up, so the output ramps back without overshoot. When
+VOUT falls below about 0.7 V a detector in the VIN domain resets the arm
+latch, which holds rst_n low until pg rises again, and READY returns nine
+clocks after pg.
 
 6. Electrical characteristics
 -----------------------------

@@ -306,3 +306,23 @@ table with its cause and fix.
        100 ns steps over 10 us, stalled on the drawn bias.
      - Both configurations set ``optran 1 1 1 50n 20u 0``. The rejection then
        matches the earlier bias within 0.02 dB.
+   * - With its threshold taken from the reference alone (seven N units,
+       35 uA of sense current), the current limit read 6.5 mA at
+       ff_cold_wcs and 7.0 mA at slow_cold, against 15.1 mA at ss_hot_bcs
+       and 3.0 V (short bench, schematic).
+     - The reference goes as 1/(mobility R^2) and spans 3.4 to 7.1 uA
+       between those crossings. With the sense device's drift the limit
+       spanned 2.3 to 1, which leaves no margin in the 8 to 20 mA window.
+     - Four N units (20 uA) in parallel with 27 kohm of rppd ahead of the
+       excess diode. The resistor's part is set by an NMOS threshold and
+       falls with temperature while the reference share rises, so the limit
+       spans 9.9 to 17.1 mA (1.7 to 1) on the schematic.
+   * - Without the collapse detector, the short bench raised READY before pg
+       only at typical and ff_cold_wcs. At slow_cold and fast_hot READY rose
+       9 clocks after pg, as if the reset had held.
+     - rst_n returns with VOUT, and the power-up harness read VOUT as powered
+       at the same 0.7 V bridge level, so the wrong state was deposited only
+       where VOUT won the race.
+     - The harness reads VOUT as powered at 0.9 V. Without the detector,
+       READY then rose 0.2 to 0.4 us before pg at all four corners
+       (schematic).

@@ -111,26 +111,6 @@ xmqn pgq pgb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
-* Output collapse detector
-* ------------------------------------------------------------------------------
-
-* vok falls once VOUT drops below about 0.7 V, which resets the arm latch, so
-* rst_n holds the sequencer in reset when the output returns. A quarter P unit
-* (1.25 uA) against a 1/1 NMOS trips near its threshold plus 0.13 V. ok low
-* holds vlo at VIN, so vok never floats in power-down.
-xmdp vlo pbias vin vin sg13_hv_pmos w=1u l=2u
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdn vlo vout  gnd gnd sg13_hv_nmos w=1u l=1u
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdh vlo ok    vin vin sg13_hv_pmos w=1u l=0.4u
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-xmvp vok vlo vin vin sg13_hv_pmos w=1u l=0.4u
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvn vok vlo gnd gnd sg13_hv_nmos w=0.5u l=0.45u
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* ------------------------------------------------------------------------------
 * Arm latch
 * ------------------------------------------------------------------------------
 
@@ -174,6 +154,26 @@ xmpon pg    pgb gnd  gnd  sg13_hv_nmos w=0.5u l=0.45u
 xmrop rst_n qb  vout vout sg13_hv_pmos w=1u l=0.4u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmron rst_n qb  gnd  gnd  sg13_hv_nmos w=0.5u l=0.45u
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Output collapse detector
+* ------------------------------------------------------------------------------
+
+* vok falls once VOUT drops below about 0.7 V, which resets the arm latch, so
+* rst_n holds the sequencer in reset when the output returns. A quarter P unit
+* (1.25 uA) against a 1/1 NMOS trips near its threshold plus 0.13 V. ok low
+* holds vlo at VIN, so vok never floats in power-down.
+xmdp vlo pbias vin vin sg13_hv_pmos w=1u l=2u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdn vlo vout  gnd gnd sg13_hv_nmos w=1u l=1u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdh vlo ok    vin vin sg13_hv_pmos w=1u l=0.4u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmvp vok vlo vin vin sg13_hv_pmos w=1u l=0.4u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvn vok vlo gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
