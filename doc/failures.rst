@@ -326,3 +326,18 @@ table with its cause and fix.
      - The harness reads VOUT as powered at 0.9 V. Without the detector,
        READY then rose 0.2 to 0.4 us before pg at all four corners
        (schematic).
+   * - With the limiter placed ahead of the divider, one of 90 power-good runs
+       stopped with timestep too small at node vin, at the falling trip
+       (fast_hot, sample 20).
+     - Not analysed further. The new devices shifted the mismatch draws of
+       every later device, which ngspice takes in netlist order, and the same
+       sample ran through with the limiter placed after the divider.
+     - The limiter follows the divider and the collapse detector follows the
+       output stages, so the divider keeps its draws.
+   * - With the collapse detector in place, one of 90 power-good runs stopped
+       with timestep too small at node vin as bgood rose during the input
+       ramp (typical, sample 25).
+     - Not analysed further. ok, which now also gates the detector's hold,
+       had no wire load, and the run passed without the detector.
+     - ok carries a 5 fF wire load like the other logic nodes, with which the
+       same run passes.

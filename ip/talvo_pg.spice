@@ -160,10 +160,12 @@ xmron rst_n qb  gnd  gnd  sg13_hv_nmos w=0.5u l=0.45u
 * Output collapse detector
 * ------------------------------------------------------------------------------
 
-* vok falls once VOUT drops below about 0.7 V, which resets the arm latch, so
-* rst_n holds the sequencer in reset when the output returns. A quarter P unit
-* (1.25 uA) against a 1/1 NMOS trips near its threshold plus 0.13 V. ok low
-* holds vlo at VIN, so vok never floats in power-down.
+* vok falls once VOUT drops below 0.64 to 0.80 V (over the corners and
+* crossings), well under the deepest specified dip of 0.97 V, and resets the
+* arm latch, so rst_n holds the sequencer in reset when the output returns.
+* A quarter P unit (1.25 uA) against a 1/1 um NMOS trips about 0.1 V above
+* the NMOS threshold. ok low holds vlo at VIN, so vok cannot float in
+* power-down.
 xmdp vlo pbias vin vin sg13_hv_pmos w=1u l=2u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdn vlo vout  gnd gnd sg13_hv_nmos w=1u l=1u
@@ -196,6 +198,9 @@ xcwpq pgq   gnd cparasitic c=5f
 xcwq  q     gnd cparasitic c=5f
 xcwqb qb    gnd cparasitic c=5f
 xcwlv lv    gnd cparasitic c=2f
+
+* ok runs to the decision logic, the latch and the detector
+xcwok ok    gnd cparasitic c=5f
 
 * detector, its VOUT run from the pass device
 xcwvl vlo   gnd cparasitic c=5f

@@ -94,6 +94,7 @@ to failed.
 | `startup_gate_on_enb.patch` | start-up device gated from enb instead of sense, in schematic and layout script | `bias_startup` |
 | `cc_return_on_fb.patch` | the amplifier's Cc return tied to fb instead of VOUT in the analog top | `model_agreement` |
 | `ready_without_pg.patch` | READY set from the count alone, without pg at the setting edge | `sequencer_bench` |
+| `sense_drain_on_vout.patch` | the current limit's sense device returned to VOUT instead of its sense node | `short_current` |
 | `resistor_strap_via.patch` | a missing via1 on the amplifier's resistor straps | `lvs:talvo_ea` (talvo_core) |
 
 ## Set-up
