@@ -16,8 +16,10 @@ xcout  vout 0 cap_cmim w=70u l=70u m=41
 iload  vout 0 5m
 
 * The short is a 400 um kit NMOS, driven to 3 V through 1 kohm with 10 ns
-* edges, from 15 to 25 us. It holds the output under 0.1 V against 20 mA.
-vshort sdrive 0 pwl(0 0 15u 0 15.01u 3 25u 3 25.01u 0)
+* edges, from 6 to 16 us. It holds the output under 0.1 V against 20 mA. It
+* comes once pg is high and before READY, which saves 10 us of run, since a
+* sequencer that restarts without a reset shows either way.
+vshort sdrive 0 pwl(0 0 6u 0 6.01u 3 16u 3 16.01u 0)
 rshort sdrive sgate 1k
 xshort vout sgate 0 0 sg13_hv_nmos w=400u l=0.45u ng=40
 + as=76p ad=68p ps=428u pd=407u
@@ -34,7 +36,7 @@ set wr_vecnames
 save v(vout) v(sdrive) v(clk) v(pg) v(ready) i(vprobe)
 * start from zero as VIN ramps up, since the power-down operating point can
 * fail at slow_cold
-tran 5n 37u uic
+tran 5n 27u uic
 wrdata short.txt v(vout) v(sdrive) v(clk) v(pg) v(ready) i(vprobe)
 .endc
 .end
