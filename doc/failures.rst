@@ -341,3 +341,9 @@ table with its cause and fix.
        had no wire load, and the run passed without the detector.
      - ok carries a 5 fF wire load like the other logic nodes, with which the
        same run passes.
+   * - With a 2/20 um mirror onto the gate, the release peak after the 5 to
+       0.5 mA steps rose from 1.2993 to 1.3001 V at fast_hot and 1.8 V
+       (loadstep bench, drawn core), past its 1.30 V row.
+     - The mirror's output device and the sense device add about 20 fF to
+       the pass gate, which the amplifier must slew on a release.
+     - A 0.5/5 um mirror, same ratio. The peak reads 1.2997 V at fast_hot.

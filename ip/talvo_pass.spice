@@ -74,14 +74,16 @@ xrs4 rs3  gnd  gnd rppd w=0.5u l=12.8u b=0
 * The excess is mirrored ten times onto the gate against the amplifier's pull
 * down of 10 to 25 uA. Every node but the gate is a diode, so the loop has one
 * slow pole and settles without ringing when a short is applied or removed.
+* The mirror is narrow, because a 2/20 um one added about 20 fF to the gate and
+* took the release peak past 1.30 V at fast_hot.
 xmnx ls   ls   gnd gnd sg13_hv_nmos w=2u l=1u
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmny pm   ls   gnd gnd sg13_hv_nmos w=2u l=1u
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd pm   pm   vin vin sg13_hv_pmos w=2u l=0.4u
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpu gate pm   vin vin sg13_hv_pmos w=20u l=0.4u
-+ as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmpd pm   pm   vin vin sg13_hv_pmos w=0.5u l=0.4u
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpu gate pm   vin vin sg13_hv_pmos w=5u l=0.4u
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
