@@ -167,14 +167,14 @@ clears it.
 
 A sense device at 1/300 of the pass device compares its current with a
 reference share and a resistor. Above the limit its excess is mirrored onto
-the pass gate, so a short to ground draws 11.2 to 15.2 mA over the three
-corners at 1.8 and 3.0 V of input (short bench on the schematic of the pass
-device and the power-good block with the core drawn). While the output is
-held low the amplifier saturates, and once the short is removed Cc throttles
-the gate as at wake-up, so the output ramps back without overshoot. When
-VOUT falls below about 0.7 V a detector in the VIN domain resets the arm
-latch, which holds rst_n low until pg rises again, and READY returns nine
-clocks after pg.
+the pass gate, so a short to ground draws 11.3 to 15.4 mA over the three
+corners at 1.8 and 3.0 V of input (``signoff sim signoff/talvo.toml short``
+at commit 3d3f898, schematic of the pass device and the power-good block with
+the core drawn). While the output is held low the amplifier saturates, and
+once the short is removed Cc throttles the gate as at wake-up, so the output
+ramps back without overshoot. When VOUT falls below about 0.7 V a detector in
+the VIN domain resets the arm latch, which holds rst_n low until pg rises
+again, and READY returns nine clocks after pg.
 
 6. Electrical characteristics
 -----------------------------

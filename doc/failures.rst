@@ -316,7 +316,8 @@ table with its cause and fix.
      - Four N units (20 uA) in parallel with 27 kohm of rppd ahead of the
        excess diode. The resistor's part is set by an NMOS threshold and
        falls with temperature while the reference share rises, so the limit
-       spans 9.9 to 17.1 mA (1.7 to 1) on the schematic.
+       spans 10.1 mA (ff_cold_wcs) to 17.0 mA (ss_hot_bcs at 3.0 V), 1.7 to
+       1, on the schematic.
    * - Without the collapse detector, the short bench raised READY before pg
        only at typical and ff_cold_wcs. At slow_cold and fast_hot READY rose
        9 clocks after pg, as if the reset had held.
@@ -347,3 +348,12 @@ table with its cause and fix.
      - The mirror's output device and the sense device add about 20 fF to
        the pass gate, which the amplifier must slew on a release.
      - A 0.5/5 um mirror, same ratio. The peak reads 1.2997 V at fast_hot.
+   * - At the crossing ss_hot_bcs (ss, 85 C, resistors bcs) and 1.8 V the
+       short bench read no figure, because the regulator never woke: bgood
+       stayed low and the gate at VIN. The short current there reads 17.0 mA
+       at 3.0 V (crossings configuration, schematic).
+     - The reference current is highest at that crossing (7.0 uA against 5.0
+       uA at typical), and bgood's headroom check asks for 1.80 to 1.85 V of
+       input there, against about 1.65 V at fast_hot.
+     - Open. The bias is drawn and its headroom check was left as it is.
+       The limit's upper end at 1.8 V there was not measured.

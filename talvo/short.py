@@ -5,7 +5,7 @@
 import numpy as np
 
 from talvo.report import main
-from talvo.transient import crossings, edge_starts, window
+from talvo.transient import crossings, edge_starts, value_at, window
 from talvo.waveform import MeasurementError, read_table
 
 LOGIC_LEVEL = 0.6     # V, half of the 1.2 V domain
@@ -77,6 +77,8 @@ def measure_short(folder):
                        ["v(vout)", "v(sdrive)", "v(clk)", "v(pg)", "v(ready)", "i(vprobe)"])
     time, vout = table["scale"], table["v(vout)"]
     applied, removed = short_edges(time, table["v(sdrive)"])
+    if value_at(time, table["v(pg)"], applied) < LOGIC_LEVEL:
+        raise MeasurementError("pg was not high when the short was applied, so the output never came up")
     _, after = window(time, vout, removed, time[-1])
     return {
         "short_current_ma": current_in_short(time, table["i(vprobe)"], vout, removed) * 1e3,

@@ -94,6 +94,20 @@ def test_ready_before_pg_fails(tmp_path, table_writer):
         measure_short(tmp_path)
 
 
+def test_output_that_never_came_up_fails(tmp_path, table_writer):
+    write_short(tmp_path, table_writer)
+    path = tmp_path / "short.txt"
+    lines = path.read_text().splitlines()
+    pg_column = lines[0].split().index("v(pg)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[0]) < REMOVE:
+            row[pg_column] = "0.0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasurementError, match="never came up"):
+        measure_short(tmp_path)
+
+
 def test_swapped_short_edges_fail(tmp_path, table_writer):
     drive = np.interp(TIME, [0, APPLY, APPLY + EDGE, REMOVE, REMOVE + EDGE, TIME[-1]], [3, 3, 0, 0, 3, 3])
     write_short(tmp_path, table_writer, drive=drive)
