@@ -306,3 +306,54 @@ table with its cause and fix.
        100 ns steps over 10 us, stalled on the drawn bias.
      - Both configurations set ``optran 1 1 1 50n 20u 0``. The rejection then
        matches the earlier bias within 0.02 dB.
+   * - With its threshold taken from the reference alone (seven N units,
+       35 uA of sense current), the current limit read 6.5 mA at
+       ff_cold_wcs and 7.0 mA at slow_cold, against 15.1 mA at ss_hot_bcs
+       and 3.0 V (short bench, schematic).
+     - The reference goes as 1/(mobility R^2) and spans 3.4 to 7.1 uA
+       between those crossings. With the sense device's drift the limit
+       spanned 2.3 to 1, which leaves no margin in the 8 to 20 mA window.
+     - Four N units (20 uA) in parallel with 27 kohm of rppd ahead of the
+       excess diode. The resistor's part is set by an NMOS threshold and
+       falls with temperature while the reference share rises, so the limit
+       spans 10.1 mA (ff_cold_wcs) to 17.0 mA (ss_hot_bcs at 3.0 V), 1.7 to
+       1, on the schematic.
+   * - Without the collapse detector, the short bench raised READY before pg
+       only at typical and ff_cold_wcs. At slow_cold and fast_hot READY rose
+       9 clocks after pg, as if the reset had held.
+     - rst_n returns with VOUT, and the power-up harness read VOUT as powered
+       at the same 0.7 V bridge level, so the wrong state was deposited only
+       where VOUT won the race.
+     - The harness reads VOUT as powered at 0.9 V. Without the detector,
+       READY then rose 0.2 to 0.4 us before pg at all four corners
+       (schematic).
+   * - With the limiter placed ahead of the divider, one of 90 power-good runs
+       stopped with timestep too small at node vin, at the falling trip
+       (fast_hot, sample 20).
+     - Not analysed further. The new devices shifted the mismatch draws of
+       every later device, which ngspice takes in netlist order, and the same
+       sample ran through with the limiter placed after the divider.
+     - The limiter follows the divider and the collapse detector follows the
+       output stages, so the divider keeps its draws.
+   * - With the collapse detector in place, one of 90 power-good runs stopped
+       with timestep too small at node vin as bgood rose during the input
+       ramp (typical, sample 25).
+     - Not analysed further. ok, which now also gates the detector's hold,
+       had no wire load, and the run passed without the detector.
+     - ok carries a 5 fF wire load like the other logic nodes, with which the
+       same run passes.
+   * - With a 2/20 um mirror onto the gate, the release peak after the 5 to
+       0.5 mA steps rose from 1.2993 to 1.3001 V at fast_hot and 1.8 V
+       (loadstep bench, drawn core), past its 1.30 V row.
+     - The mirror's output device and the sense device add about 20 fF to
+       the pass gate, which the amplifier must slew on a release.
+     - A 0.5/5 um mirror, same ratio. The peak reads 1.2997 V at fast_hot.
+   * - At the crossing ss_hot_bcs (ss, 85 C, resistors bcs) and 1.8 V the
+       short bench read no figure, because the regulator never woke: bgood
+       stayed low and the gate at VIN. The short current there reads 17.0 mA
+       at 3.0 V (crossings configuration, schematic).
+     - The reference current is highest at that crossing (7.0 uA against 5.0
+       uA at typical), and bgood's headroom check asks for 1.80 to 1.85 V of
+       input there, against about 1.65 V at fast_hot.
+     - Open. The bias is drawn and its headroom check was left as it is.
+       The limit's upper end at 1.8 V there was not measured.
