@@ -215,3 +215,141 @@ R-6 were aims for the same amplifier pass.
        the sweep's lowest figure stays below 30 dB.
      - psr bench, stretch rows at 1 kHz, 100 kHz, 1 MHz and the worst over
        100 Hz to 10 MHz, at every corner and 1.8 V, on the extracted core.
+
+4. Review of the protection plan
+--------------------------------
+
+The plan's protection and margin work (release clamp, output current limit,
+output-capacitor range, the whole macro drawn) was reviewed in the same way
+before any of it was built. The findings and their coverage are listed in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-10
+     - With the limit in place, removing an output short lets the limit
+       current charge 300 pF at up to 67 mV/ns before the gate moves, which
+       scaled from the 5 to 0 mA release reaches about 1.37 V at 8 mA and
+       1.7 V at 20 mA.
+     - serious
+     - The output returns through the soft start: while it is held low the
+       amplifier saturates, and as it rises Cc throttles the gate as at
+       wake-up.
+     - short bench at every corner, project row short_release_peak
+       (@SHORT_PEAK@). The same case at 200 pF is not yet run.
+   * - DR-11
+     - The sequencer runs from VOUT and loses its state when VOUT collapses,
+       while the arm latch stays set, so rst_n returns with VOUT as a
+       released reset.
+     - major
+     - A detector in the VIN domain resets the arm latch when VOUT falls
+       below about 0.7 V.
+     - short bench with the sequencer waking in its worst state whenever
+       VOUT returns while rst_n is high, project row short_restart
+       (@SHORT_RESTART@).
+   * - DR-12
+     - A comparator-switched release clamp leaves a discharge tail, and a
+       gate boost that turns the pass device off lets VOUT fall at 2 mV/ns.
+     - major
+     - The clamp is proportional, zero at its threshold near 1.26 V, and
+       acts through the amplifier's folding node, so the loop keeps the pass
+       device on.
+     - loadstep bench, project rows release_to_zero_peak and release_lowest
+       beside load_release_peak at every corner (@RELEASE@); line-step and
+       wake rows as before.
+   * - DR-13
+     - The output-capacitor range rested on the phase margin alone, and the
+       no-load margin with 1 nF was 42.6 degrees at fast_hot.
+     - major
+     - The divider's current was raised and the loop resized so that the
+       margin holds from 200 pF to 1 nF.
+     - stability bench, project rows phase_margin_range_0ma and
+       phase_margin_range_5ma at 200 pF and 1 nF (@RANGE@). The load step and
+       wake-up at both ends, outside CI, are open.
+   * - DR-14
+     - A divider of 16 equal units plus tap segments cannot give the taps
+       with one unit throughout.
+     - minor
+     - One unit throughout with taps at unit boundaries, when the divider is
+       drawn.
+     - open: LVS of the drawn pass device and the pg threshold rows.
+   * - DR-15
+     - The limit's extremes lie at ff, -40 C with high resistance and ss,
+       85 C with low resistance, which no sign-off corner reaches.
+     - minor
+     - Both crossings join the crossings run, and the limit's threshold
+       takes an NMOS threshold against the reference share, which leans the
+       other way with temperature.
+     - short bench at both crossings, outside CI (@CROSS@).
+   * - DR-16
+     - The divider current was given as 100 uA in one part of the plan and
+       150 uA in another.
+     - minor
+     - The plan states the divider's current and why it was raised.
+     - none needed
+   * - DR-17
+     - CI cannot reach 30 minutes at 263 CPU minutes, before two more blocks
+       are drawn.
+     - minor
+     - Regulation figures from settled points, and a CPU figure for every
+       new bench.
+     - @CI@
+
+5. Third review
+---------------
+
+The landed design was run and its files read once more. The findings and
+their coverage are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-7
+     - ``make typical`` on a fresh clone stopped with "there is no file
+       build/layout/talvo_bias.gds", because the target built the sequencer
+       but not the drawn core that the configuration simulates.
+     - minor
+     - ``make typical`` and the crossing runs build the layout first.
+     - ``make typical`` on a fresh clone with an empty HOME (exit 0 in
+       about 1 minute; function_typical, function and top_ready met at
+       1.1998 V).
+   * - R-8
+     - At 1.8 V the 5 to 0.5 mA release peaked at 1.2902 to 1.3007 V over 30
+       samples at fast_hot, and a release to no load at 1.3044 V
+       (slow_cold), 1.3148 V (typical) and 1.3253 V (fast_hot), above the
+       1.30 V that the specification sets at wake-up.
+     - major
+     - The proportional release clamp of DR-12, aimed at 1.28 V.
+     - loadstep bench at every corner (@RELEASE@), and its 30 samples at
+       fast_hot (@SAMPLES@).
+   * - R-10
+     - The README's generated results block named a temporary folder of the
+       machine that made the run.
+     - minor
+     - Generated pages name the command and the commit of a run, and give
+       project paths relative to the project's root.
+     - tests/test_rst.py and the header test of tests/test_datasheet.py.
+   * - R-13
+     - The datasheet and crossings code compared figures with limits in
+       their own code, beside the status that signoff gives every row.
+     - minor
+     - Both take each row's status and worst figure from signoff's output:
+       the spec items, notes and figures of report.json with values.csv for
+       the datasheet, and the printed row lines of ``signoff sim`` for the
+       crossings. The own judging and its tests are gone.
+     - tests/test_datasheet.py and tests/test_crossings.py, which read
+       statuses from cut-down signoff outputs and fail on a missing or
+       garbled one.
