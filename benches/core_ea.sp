@@ -27,7 +27,11 @@ rfb   fbin  fb   10k
 vvout hold  0    1.2
 rvout hold  vout 1
 
-xea   vin 0 en enb bgood vref fb gate vout pbias nbias talvo_ea
+* the clamp tap as the divider holds it at 1.2 V, through its 2 kohm
+vclamp tapin 0   0.5714
+rclamp tapin clamp 2k
+
+xea   vin 0 en enb bgood vref fb gate vout pbias nbias clamp talvo_ea
 
 * the pass device as the gate's load
 xmp   vout  gate vin vin sg13_hv_pmos w=600u l=0.4u ng=60

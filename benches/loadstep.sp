@@ -1,4 +1,4 @@
-* talvo loadstep : 0.5 to 5 mA steps at four clock phases
+* talvo loadstep : 0.5 to 5 mA steps at four clock phases, then a release to no load
 
 .include $ROOT/ip/talvo_ldo.spice
 .include $ROOT/benches/drive.spice
@@ -12,12 +12,16 @@ xdrive  vin_src en_src vin en vref clk 0 talvo_drive
 xldo  vin 0 vout en vref pg rst_n talvo_ldo
 xcout vout 0 cap_cmim w=70u l=70u m=41
 
-* load of 1 mA per volt of stim; steps 0, 0.25, 0.5 and 0.75 us after a clock edge
+* load of 1 mA per volt of stim; steps 0, 0.25, 0.5 and 0.75 us after a clock
+* edge, then a fifth step that releases to no load. The fifth starts as the
+* fourth release's 2.5 us window ends and holds 5 mA for 2.6 us, which leaves
+* its settling window whole.
 vstim stim 0 pwl(0 0.5
 + 20u 0.5    20.1u 5    23u 5    23.1u 0.5
 + 26.25u 0.5 26.35u 5   29.25u 5 29.35u 0.5
 + 32.5u 0.5  32.6u 5    35.5u 5  35.6u 0.5
-+ 38.75u 0.5 38.85u 5   41.75u 5 41.85u 0.5)
++ 38.75u 0.5 38.85u 5   41.75u 5 41.85u 0.5
++ 44.4u 0.5  44.5u 5    47u 5    47.1u 0)
 gload vout 0 stim 0 1m
 
 xseq   clk rst_n pg ready vout 0 talvo_seq_harness
@@ -30,7 +34,7 @@ set wr_vecnames
 save v(vout) v(stim) v(ready) v(pg)
 * start from zero as VIN ramps up, since the power-down operating point can
 * fail at slow_cold
-tran 5n 45u uic
+tran 5n 49.6u uic
 wrdata steps.txt v(vout) v(stim) v(ready) v(pg)
 .endc
 .end

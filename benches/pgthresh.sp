@@ -31,7 +31,7 @@ rout voutsrc vout 10
 * ------------------------------------------------------------------------------
 
 xbias vin 0 en enb bgood pbias nbias talvo_bias
-xpass vin vin vout 0 fb pg_rise pg_fall talvo_pass
+xpass vin vin vout 0 fb pg_rise pg_fall clamp talvo_pass
 xpg   vin 0 vout en enb bgood vref pg_rise pg_fall pbias pg rst_n talvo_pg
 
 * next-stage inputs

@@ -20,8 +20,8 @@ rref    vref_src vref 10k
 * ------------------------------------------------------------------------------
 
 xbias vin 0 en enb bgood pbias nbias talvo_bias
-xea   vin 0 en enb bgood vref fb x vout pbias nbias talvo_ea
-xpass vin y vout 0 fb pg_rise pg_fall talvo_pass
+xea   vin 0 en enb bgood vref fb x vout pbias nbias clamp talvo_ea
+xpass vin y vout 0 fb pg_rise pg_fall clamp talvo_pass
 
 * talvo_pg lies outside the loop, and its bistable latch stops the operating
 * point, so the taps carry its comparator's input capacitance instead

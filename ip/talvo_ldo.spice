@@ -7,8 +7,8 @@
 * The amplifier comes last. ngspice draws mismatch in netlist order, so the
 * bias, divider and comparator of a sample then match the power-good bench's.
 xbias vin gnd en enb bgood pbias nbias talvo_bias
-xpass vin gate vout gnd fb pg_rise pg_fall talvo_pass
+xpass vin gate vout gnd fb pg_rise pg_fall clamp talvo_pass
 xpg   vin gnd vout en enb bgood vref pg_rise pg_fall pbias pg rst_n talvo_pg
-xea   vin gnd en enb bgood vref fb gate vout pbias nbias talvo_ea
+xea   vin gnd en enb bgood vref fb gate vout pbias nbias clamp talvo_ea
 
 .ends talvo_ldo

@@ -2,7 +2,7 @@
 * talvo_pass.spice : PMOS pass device and rppd feedback divider
 * ==============================================================================
 
-.subckt talvo_pass vin gate vout gnd fb pg_rise pg_fall
+.subckt talvo_pass vin gate vout gnd fb pg_rise pg_fall clamp
 
 * ------------------------------------------------------------------------------
 * Pass device
@@ -17,31 +17,34 @@ xmp vout gate vin vin sg13_hv_pmos w=600u l=0.4u ng=60
 * Feedback divider
 * ------------------------------------------------------------------------------
 
-* 16 units of 500 ohm (w 4.5 um, 38 um2 each, about 0.3% ratio matching), 8 kohm
-* in all. Its 150 uA keeps the pass gm up at no load, where gm2 sets the
+* 16 units of 375 ohm (w 6 um, 50 um2 each, about 0.3% ratio matching), 6 kohm
+* in all. Its 200 uA keeps the pass gm up at no load, where gm2 sets the
 * second pole gm2 Cc / (Cgate Cout). At 100 uA the no-load margin at fast_hot
-* was 53 degrees.
+* was 53 degrees, and at 150 uA the margin with 1 nF there was 42 degrees.
 * The lowest unit of the upper half is split at the power-good taps:
 * pg_fall = 6/11 and pg_rise = 10/19 of vout, lengths include both end contacts.
-xrt1 vout t1      gnd rppd w=4.5u l=8.42u b=0
-xrt2 t1   t2      gnd rppd w=4.5u l=8.42u b=0
-xrt3 t2   t3      gnd rppd w=4.5u l=8.42u b=0
-xrt4 t3   t4      gnd rppd w=4.5u l=8.42u b=0
-xrt5 t4   t5      gnd rppd w=4.5u l=8.42u b=0
-xrt6 t5   t6      gnd rppd w=4.5u l=8.42u b=0
-xrt7 t6   t7      gnd rppd w=4.5u l=8.42u b=0
-xrtc t7   pg_fall gnd rppd w=4.5u l=2.10u b=0
-xrtb pg_fall pg_rise gnd rppd w=4.5u l=2.39u b=0
-xrta pg_rise fb   gnd rppd w=4.5u l=3.39u b=0
+* The highest unit of the lower half is split at the clamp tap, 20/42 of
+* vout, which meets VREF at 1.26 V.
+xrt1 vout t1      gnd rppd w=6u l=8.42u b=0
+xrt2 t1   t2      gnd rppd w=6u l=8.42u b=0
+xrt3 t2   t3      gnd rppd w=6u l=8.42u b=0
+xrt4 t3   t4      gnd rppd w=6u l=8.42u b=0
+xrt5 t4   t5      gnd rppd w=6u l=8.42u b=0
+xrt6 t5   t6      gnd rppd w=6u l=8.42u b=0
+xrt7 t6   t7      gnd rppd w=6u l=8.42u b=0
+xrtc t7   pg_fall gnd rppd w=6u l=2.10u b=0
+xrtb pg_fall pg_rise gnd rppd w=6u l=2.39u b=0
+xrta pg_rise fb   gnd rppd w=6u l=3.39u b=0
 
-xrb1 fb   b1      gnd rppd w=4.5u l=8.42u b=0
-xrb2 b1   b2      gnd rppd w=4.5u l=8.42u b=0
-xrb3 b2   b3      gnd rppd w=4.5u l=8.42u b=0
-xrb4 b3   b4      gnd rppd w=4.5u l=8.42u b=0
-xrb5 b4   b5      gnd rppd w=4.5u l=8.42u b=0
-xrb6 b5   b6      gnd rppd w=4.5u l=8.42u b=0
-xrb7 b6   b7      gnd rppd w=4.5u l=8.42u b=0
-xrb8 b7   gnd     gnd rppd w=4.5u l=8.42u b=0
+xrbc fb   clamp   gnd rppd w=6u l=3.04u b=0
+xrb1 clamp b1     gnd rppd w=6u l=5.11u b=0
+xrb2 b1   b2      gnd rppd w=6u l=8.42u b=0
+xrb3 b2   b3      gnd rppd w=6u l=8.42u b=0
+xrb4 b3   b4      gnd rppd w=6u l=8.42u b=0
+xrb5 b4   b5      gnd rppd w=6u l=8.42u b=0
+xrb6 b5   b6      gnd rppd w=6u l=8.42u b=0
+xrb7 b6   b7      gnd rppd w=6u l=8.42u b=0
+xrb8 b7   gnd     gnd rppd w=6u l=8.42u b=0
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -431,7 +431,7 @@ gds write talvo_bias
 # fingers or rppd segments in series), then its nets in the schematic's
 # order. A MIM's first net is its top plate.
 set ea_devices {
-    xmt   pmos  8     2     1   {tail   pbias  vin    vin}
+    xmt   pmos  6.4   2     1   {tail   pbias  vin    vin}
     xm1   pmos  40    2     4   {f1     fb     tail   tail}
     xm2   pmos  40    2     4   {f2     vref   tail   tail}
     xmsb  pmos  4     2     1   {sinkb  pbias  vin    vin}
@@ -464,9 +464,22 @@ set ea_devices {
     xmrp  pmos  2     0.4   1   {enr    enb    vin    vin}
     xmpe  pmos  2     0.4   1   {gate   enr    vin    vin}
     xmpb  pmos  2     0.4   1   {gate   bgood  vin    vin}
+    xmqt  pmos  4     2     1   {qtail  pbias  vin    vin}
+    xmqa  pmos  20    1     2   {qa     vref   qtail  qtail}
+    xmqb  pmos  20    1     2   {qb     clamp  qtail  qtail}
+    xrqa  rppd  0.5   230   10  {qa     gnd}
+    xrqb  rppd  0.5   230   10  {qb     gnd}
+    xmqs  pmos  6     0.4   1   {qsrc   gate   vin    vin}
+    xmqr  pmos  2     0.4   1   {qref   gate   vin    vin}
+    xmqm  nmos  2     1     1   {qref   qref   gnd    gnd}
+    xmqn  nmos  2     1     1   {qn     qref   gnd    gnd}
+    xmqk  pmos  10    0.4   1   {qn     qb     qsrc   qsrc}
+    xmqd  pmos  10    0.4   1   {gnd    qa     qsrc   qsrc}
+    xmqo  nmos  2     0.5   1   {qn     qn     gnd    gnd}
+    xmqf  nmos  16    0.5   2   {f1     qn     gnd    gnd}
 }
 
-set ea_ports {vin gnd en enb bgood vref fb gate vout pbias nbias}
+set ea_ports {vin gnd en enb bgood vref fb gate vout pbias nbias clamp}
 
 # ------------------------------------------------------------------------------
 # Amplifier placement
@@ -482,6 +495,7 @@ set ea_resistor_groups {
     xrsd
     xrbp
     xrbn
+    {xrqa xrqb}
 }
 
 set ea_rows {
@@ -490,6 +504,9 @@ set ea_rows {
     pmos  tail  {dummy {xm1 xm2 2} dummy | xmt xmsb xmbq xmbp}
     pmos  tail  {dummy {xm2 xm1 2} dummy | xmrp xmpe xmpb}
     pmos  vin   {dummy {xml1 xml2} dummy dummy {xmk1 xmk2} dummy}
+    nmos  gnd   {dummy xmqm xmqn xmqo xmqf dummy}
+    pmos  qtail {dummy {xmqa xmqb} dummy}
+    pmos  vin   {xmqt xmqr xmqs xmqk xmqd}
 }
 
 # In the pair rows the fingers left of | sit inside the pair's guard ring,

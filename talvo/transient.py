@@ -37,17 +37,20 @@ def crossings(time, signal, level, direction):
     return times
 
 
-def edge_starts(time, stimulus, direction, after=None):
+def edge_starts(time, stimulus, direction, after=None, low=None):
     """Start times of the stimulus edges in one direction.
 
     An edge starts where the stimulus leaves its old level by 2% of its full
     swing, which places a 100 ns ramp within a few nanoseconds of its start.
     With after, only that part of the run counts, for its levels too, so a
-    supply's power-up ramp is left out.
+    supply's power-up ramp is left out. low sets the lower level where the
+    stimulus also visits a deeper one, such as a release to no load after
+    steps from a light load.
     """
     if after is not None:
         time, stimulus = window(time, stimulus, after, time[-1])
-    low, high = float(np.min(stimulus)), float(np.max(stimulus))
+    high = float(np.max(stimulus))
+    low = float(np.min(stimulus)) if low is None else float(low)
     swing = high - low
     if swing <= 0:
         raise MeasurementError("the stimulus never moves")
@@ -72,6 +75,11 @@ def overshoot(time, signal, start, stop, lead=0.0):
 def peak(time, signal, start, stop):
     _, inside = window(time, signal, start, stop)
     return float(np.max(inside))
+
+
+def trough(time, signal, start, stop):
+    _, inside = window(time, signal, start, stop)
+    return float(np.min(inside))
 
 
 def deviation(time, signal, start, stop, lead=0.0):

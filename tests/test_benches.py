@@ -10,9 +10,13 @@ from talvo.steps import measure_steps
 from talvo.wake import measure_brownout, measure_ramp, measure_wake
 from talvo.waveform import MeasurementError
 
-TIME = np.linspace(0, 45e-6, 90001)
+TIME = np.linspace(0, 49.6e-6, 99201)
 UP_EDGES = [20e-6, 26.25e-6, 32.5e-6, 38.75e-6]
 RAMP = 100e-9
+
+# the load deck's fifth step, released to no load
+LAST_EDGE = 44.4e-6
+LAST_HOLD = 2.6e-6
 
 
 def bump(time, start, depth, peak=0.2e-6):
@@ -20,13 +24,16 @@ def bump(time, start, depth, peak=0.2e-6):
     return depth * x * np.exp(1 - x)
 
 
-def step_stimulus(time, low, high, power_up=False):
+def step_stimulus(time, low, high, power_up=False, release_to_zero=False):
     points_t, points_v = ([0.0, 0.2e-6], [0.0, low]) if power_up else ([0.0], [low])
     for edge in UP_EDGES:
         points_t += [edge, edge + RAMP, edge + 3e-6, edge + 3e-6 + RAMP]
         points_v += [low, high, high, low]
+    if release_to_zero:
+        points_t += [LAST_EDGE, LAST_EDGE + RAMP, LAST_EDGE + LAST_HOLD, LAST_EDGE + LAST_HOLD + RAMP]
+        points_v += [low, high, high, 0.0]
     points_t.append(time[-1])
-    points_v.append(low)
+    points_v.append(points_v[-1])
     return np.interp(time, points_t, points_v)
 
 
@@ -42,13 +49,16 @@ def write_steps(folder, writer, depths, pg_gaps=(), ready_gaps=()):
     for edge, depth in zip(UP_EDGES, depths):
         vout -= bump(TIME, edge, depth)
         vout += bump(TIME, edge + 3e-6, depth / 2)
+    vout -= bump(TIME, LAST_EDGE, 0.02)
+    vout += bump(TIME, LAST_EDGE + LAST_HOLD, 0.05)
     pg = logic(TIME, [5e-6] + [gap[1] for gap in pg_gaps], [gap[0] for gap in pg_gaps] + [1])
     ready = logic(TIME, [14e-6] + [gap[1] for gap in ready_gaps], [gap[0] for gap in ready_gaps] + [1])
     writer(
         folder / "steps.txt",
         "time",
         TIME,
-        {"v(vout)": vout, "v(stim)": step_stimulus(TIME, 0.5, 5.0), "v(ready)": ready, "v(pg)": pg},
+        {"v(vout)": vout, "v(stim)": step_stimulus(TIME, 0.5, 5.0, release_to_zero=True), "v(ready)": ready,
+         "v(pg)": pg},
     )
 
 
@@ -107,9 +117,9 @@ def test_steps_fail_when_ready_never_rose(tmp_path, table_writer):
 
 def test_steps_fail_on_a_missing_step(tmp_path, table_writer):
     table_writer(tmp_path / "steps.txt", "time", TIME,
-                 {"v(vout)": np.full(TIME.size, 1.2), "v(stim)": np.interp(TIME, [0, 20e-6, 20.1e-6, 45e-6], [0.5, 0.5, 5, 5]),
+                 {"v(vout)": np.full(TIME.size, 1.2), "v(stim)": np.interp(TIME, [0, 20e-6, 20.1e-6, 49.6e-6], [0.5, 0.5, 5, 5]),
                   "v(ready)": logic(TIME, [14e-6], [1]), "v(pg)": logic(TIME, [5e-6], [1])})
-    with pytest.raises(MeasurementError, match="four steps"):
+    with pytest.raises(MeasurementError, match="5 steps"):
         measure_steps(tmp_path, "load")
 
 

@@ -23,11 +23,11 @@ rref    vref_src vref 10k
 * Cc returns to VOUT through vcc, which injects at the amplifier's vout port
 * while leaving the loop closed
 xbias vin 0 en enb bgood pbias nbias talvo_bias
-xea   vin 0 en enb bgood vref fb x vcc pbias nbias talvo_ea
+xea   vin 0 en enb bgood vref fb x vcc pbias nbias clamp talvo_ea
 vcc   vcc vout dc 0 ac 0
 vt    y x dc 0 ac 0
 it    0 x dc 0 ac 0
-xpass vin y vout 0 fb pg_rise pg_fall talvo_pass
+xpass vin y vout 0 fb pg_rise pg_fall clamp talvo_pass
 xpgr  pg_rise 0 cparasitic c=20f
 xpgf  pg_fall 0 cparasitic c=20f
 xcout vout 0 cap_cmim w=70u l=70u m=41

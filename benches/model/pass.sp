@@ -10,7 +10,7 @@ talvo model fit, pass device sweep
 vsupply vin  0 1.8
 vgate   gate 0 dc 1.3
 vdrain  vout 0 dc 1.2
-xpass vin gate vout 0 fb pg_rise pg_fall talvo_pass
+xpass vin gate vout 0 fb pg_rise pg_fall clamp talvo_pass
 
 .control
 set num_threads=1
