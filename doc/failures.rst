@@ -306,3 +306,37 @@ table with its cause and fix.
        100 ns steps over 10 us, stalled on the drawn bias.
      - Both configurations set ``optran 1 1 1 50n 20u 0``. The rejection then
        matches the earlier bias within 0.02 dB.
+   * - A release clamp that steered a 1/200 replica of the pass current
+       straight into f2 held the output 17 mV low at 0.5 mA and 53 mV low at
+       5 mA (schematic, typical).
+     - A preamplifier with 240 kohm loads gave a gain of only about 6, so at
+       regulation the steering pair, in moderate inversion, still passed 3%
+       of the replica current into f2, and any current there is an input
+       offset of I / gm1.
+     - The steering pair's output first loses a third of the replica current
+       (a 1/300 replica mirrored to gnd), so below the threshold it is exactly
+       zero. The excess enters a diode mirrored onto f1.
+   * - With that outlet drawn as an NMOS diode from the steering node into f2,
+       the 5 to 0 mA release peak stayed at 1.304 V (schematic, fast_hot).
+     - The diode needed f2 plus its body-raised threshold, about 1.1 V, which
+       the steering node never reached, and the preamplifier's 240 kohm loads
+       lagged VOUT by about 20 ns, so it flipped only after the replica
+       current had fallen.
+     - 120 kohm loads on a 5 uA tail, and the outlet diode to gnd mirrored
+       eight times onto f1, where it raises the load mirror's current. The
+       peak fell to 1.272 V.
+   * - An ideal boost of fixed strength into f1 (3 mS above 1.26 V, up to
+       30 uA), tried as a behavioural source on the extracted amplifier, let
+       the output fall to 1.068 V after the 5 to 0.5 mA release at
+       slow_cold.
+     - The boost lifted the pass gate to VIN, and the amplifier then needed
+       about 350 ns to pull it back while the load discharged the output.
+     - The clamp's current is a replica of the pass current, so it fades as
+       the pass device turns off.
+   * - The phase margin with no load and 1 nF at fast_hot was 42.3 degrees on
+       the old extracted amplifier with the clamp added (crossover 1.8 MHz).
+     - The second pole gm2 Cc / (Cgate Cout) falls with Cout, and at no load
+       gm2 comes from the divider alone.
+     - The divider went from 150 to 200 uA (45.7 degrees), then the input
+       tail from 10 to 8 uA (49.3 degrees). The margin at 5 mA with 200 pF
+       at slow_cold went from 46.6 to 47.3 degrees.

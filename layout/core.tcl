@@ -464,11 +464,11 @@ set ea_devices {
     xmrp  pmos  2     0.4   1   {enr    enb    vin    vin}
     xmpe  pmos  2     0.4   1   {gate   enr    vin    vin}
     xmpb  pmos  2     0.4   1   {gate   bgood  vin    vin}
-    xmqt  pmos  4     2     1   {qtail  pbias  vin    vin}
+    xmqt  pmos  8     2     1   {qtail  pbias  vin    vin}
     xmqa  pmos  20    1     2   {qa     vref   qtail  qtail}
     xmqb  pmos  20    1     2   {qb     clamp  qtail  qtail}
-    xrqa  rppd  0.5   230   10  {qa     gnd}
-    xrqb  rppd  0.5   230   10  {qb     gnd}
+    xrqa  rppd  0.5   115   10  {qa     gnd}
+    xrqb  rppd  0.5   115   10  {qb     gnd}
     xmqs  pmos  6     0.4   1   {qsrc   gate   vin    vin}
     xmqr  pmos  2     0.4   1   {qref   gate   vin    vin}
     xmqm  nmos  2     1     1   {qref   qref   gnd    gnd}
@@ -495,18 +495,20 @@ set ea_resistor_groups {
     xrsd
     xrbp
     xrbn
-    {xrqa xrqb}
+    xrqa
+    xrqb
 }
 
+# A row whose first token is @X starts X um from the left.
 set ea_rows {
     nmos  gnd   {dummy {xmn1 xmn2} dummy xmsd xmbd xmbn xmri}
     nmos  gnd   {dummy {xmc1 xmc2} dummy}
     pmos  tail  {dummy {xm1 xm2 2} dummy | xmt xmsb xmbq xmbp}
     pmos  tail  {dummy {xm2 xm1 2} dummy | xmrp xmpe xmpb}
     pmos  vin   {dummy {xml1 xml2} dummy dummy {xmk1 xmk2} dummy}
-    nmos  gnd   {dummy xmqm xmqn xmqo xmqf dummy}
-    pmos  qtail {dummy {xmqa xmqb} dummy}
-    pmos  vin   {xmqt xmqr xmqs xmqk xmqd}
+    nmos  gnd   {@170 dummy xmqm xmqn xmqo xmqf dummy}
+    pmos  qtail {@170 dummy {xmqa xmqb} dummy}
+    pmos  vin   {@170 xmqt xmqr xmqs xmqk xmqd}
 }
 
 # In the pair rows the fingers left of | sit inside the pair's guard ring,
@@ -696,6 +698,11 @@ set row_index 0
 set rows_right 0.0
 array set row_box {}
 foreach {kind dummy_net tokens} $ea_rows {
+    set start 0.0
+    if {[string index [lindex $tokens 0] 0] eq "@"} {
+        set start [string range [lindex $tokens 0] 1 end]
+        set tokens [lrange $tokens 1 end]
+    }
     set split [lsearch -exact $tokens |]
     if {$split < 0} {
         set parts [list $tokens]
@@ -729,7 +736,7 @@ foreach {kind dummy_net tokens} $ea_rows {
     set upper [expr {$channel + 1}]
     set channel_y($lower) $cursor
     set row_y [expr {$cursor + [channel_depth [llength [lsort -unique $below]]]}]
-    set x 0.0
+    set x $start
     set row_top $row_y
     set first_group 1
     foreach row $groups {
