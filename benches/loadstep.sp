@@ -13,15 +13,16 @@ xldo  vin 0 vout en vref pg rst_n talvo_ldo
 xcout vout 0 cap_cmim w=70u l=70u m=41
 
 * load of 1 mA per volt of stim; steps 0, 0.25, 0.5 and 0.75 us after a clock
-* edge, then a fifth step that releases to no load. The fifth starts as the
-* fourth release's 2.5 us window ends and holds 5 mA for 2.6 us, which leaves
-* its settling window whole.
+* edge, then a fifth step that releases to no load. The steps start at 15 us,
+* 2 us after READY at slow_cold, and the fifth starts as the fourth release's
+* 2.5 us window ends and holds 5 mA for 2.6 us, which leaves its settling
+* window whole. The run is then no longer than with four steps from 20 us.
 vstim stim 0 pwl(0 0.5
-+ 20u 0.5    20.1u 5    23u 5    23.1u 0.5
-+ 26.25u 0.5 26.35u 5   29.25u 5 29.35u 0.5
-+ 32.5u 0.5  32.6u 5    35.5u 5  35.6u 0.5
-+ 38.75u 0.5 38.85u 5   41.75u 5 41.85u 0.5
-+ 44.4u 0.5  44.5u 5    47u 5    47.1u 0)
++ 15u 0.5    15.1u 5    18u 5    18.1u 0.5
++ 21.25u 0.5 21.35u 5   24.25u 5 24.35u 0.5
++ 27.5u 0.5  27.6u 5    30.5u 5  30.6u 0.5
++ 33.75u 0.5 33.85u 5   36.75u 5 36.85u 0.5
++ 39.4u 0.5  39.5u 5    42u 5    42.1u 0)
 gload vout 0 stim 0 1m
 
 xseq   clk rst_n pg ready vout 0 talvo_seq_harness
@@ -34,7 +35,7 @@ set wr_vecnames
 save v(vout) v(stim) v(ready) v(pg)
 * start from zero as VIN ramps up, since the power-down operating point can
 * fail at slow_cold
-tran 5n 49.6u uic
+tran 5n 44.6u uic
 wrdata steps.txt v(vout) v(stim) v(ready) v(pg)
 .endc
 .end

@@ -126,9 +126,10 @@ not been run since.
 
 The blocks and their input currents at typical are given in the next table.
 The bias current is from the startup bench (extracted bias, run of commit
-9c2fdaf) and the divider's from its 8 kohm at 1.2 V. The amplifier and the power-good block share the
-rest of the quiescent current that the iq bench measures with no load
-(section 6).
+9c2fdaf) and the divider's from its 6 kohm at 1.2 V. The amplifier and the
+power-good block share the rest of the quiescent current that the iq bench
+measures with no load (section 6), 296.3 uA in the run of commit f73d905
+on the extracted core.
 
 =========== ============================================================ ===========
 Block       Function                                                     VIN current
@@ -136,12 +137,12 @@ Block       Function                                                     VIN cur
 talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    15.1 uA
             devices, EN inverter, headroom-checked bias-good flag with
             a low-input hold, power-down switches (drawn, 17,524 um2)
-talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 69 uA
+talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 81 uA
             load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
-            compensation to VOUT, 0.45 pF VIN feed-forward (drawn,       talvo_pg
-            50,609 um2)
-talvo_pass  600/0.4 um PMOS pass device, 8 kohm rppd divider with        150 uA
-            taps fb, pg_rise and pg_fall
+            compensation to VOUT, 0.45 pF VIN feed-forward, release      talvo_pg
+            clamp above 1.26 V (drawn, 66,408 um2)
+talvo_pass  600/0.4 um PMOS pass device, 6 kohm rppd divider with        200 uA
+            taps fb, pg_rise, pg_fall and clamp
 talvo_pg    comparator of VREF against the tap its output selects,       see above
             reset-dominant arm latch, VOUT-powered outputs
 talvo_seq   wake-up sequencer (SystemVerilog), VOUT domain               from VOUT
@@ -162,6 +163,14 @@ after pg.
 READY clears at the second of two consecutive low reads of pg, and at once
 when EN falls. A dip that holds pg low for less than one clock period never
 clears it.
+
+On a load release the amplifier lifts the pass gate only at its load's
+current, so VOUT overshoots until the gate has moved. Above 1.26 V a release
+clamp in the amplifier compares a divider tap with VREF and adds to that
+current in proportion to the overshoot. The added current is drawn from a
+replica of the pass device, so it fades as the pass device turns off and
+never leaves the output falling. At the regulation point the clamp is off
+and draws its preamplifier's 10 uA and about 2.7 uA in its replicas.
 
 6. Electrical characteristics
 -----------------------------
@@ -348,7 +357,9 @@ supply-rejection stretch aim of 30 dB at 1.8 V is missed: 29.86 dB at 1 MHz
 (slow_cold). The pass device's gds against the output capacitor (at 10 MHz)
 and the loop's peaking near its crossover set the worst points. It stands in
 ``signoff/pending`` with its five attempts. The model's own rejection at
-1 MHz meets its stretch row, with 30.32 dB at slow_cold.
+1 MHz met its stretch row with 30.32 dB at slow_cold until the input tail
+and the divider current were changed for the output-capacitor range, and
+now reads 27.01 dB at fast_hot (model bench, commit f73d905).
 
 The corner crossings were run before bgood's low-input hold was added and
 were not run again. The sequencer flow's figures exclude KLayout's density

@@ -215,3 +215,48 @@ R-6 were aims for the same amplifier pass.
        the sweep's lowest figure stays below 30 dB.
      - psr bench, stretch rows at 1 kHz, 100 kHz, 1 MHz and the worst over
        100 Hz to 10 MHz, at every corner and 1.8 V, on the extracted core.
+
+4. Review of the margins and protection
+---------------------------------------
+
+The plan's margins and protection were reviewed before the clamp and the
+output-capacitor range were designed. The findings taken into this pass and
+their coverage are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-12
+     - A release clamp switched by a comparator leaves a discharge tail,
+       since each nanosecond a 5 mA shunt stays on takes 16.7 mV off 300 pF.
+       A gate boost that turns the pass device off lets VOUT fall at
+       2 mV/ns.
+     - major
+     - The clamp is proportional. Above 1.26 V it sinks current from f1 in
+       proportion to the overshoot, drawn from a replica of the pass
+       device, so it fades as the pass device turns off. A third of the
+       replica current is subtracted first, so the clamp is off at the
+       regulation point.
+     - loadstep bench with a fifth step released to no load, project rows
+       release_to_zero_peak (1.30 V), release_lowest (1.11 V) and
+       load_release_peak, at every corner on the extracted core, and at
+       fast_hot with 30 samples. Lowest output 1.1983 V (fast_hot, run of
+       commit f73d905).
+   * - DR-13
+     - The output-capacitor range rested on phase margin alone, and the
+       no-load margin with 1 nF fell to 42.6 degrees at fast_hot (stability
+       bench, extracted core, commit 33d4ae0).
+     - major
+     - Divider current 200 uA and input tail 8 uA. The load-step and
+       wake-up runs at both ends of the range stay outside CI.
+     - stability bench at 200 pF and 1 nF (phase_margin_range_0ma,
+       phase_margin_range_5ma). Worst 48.7 degrees (1 nF, no load,
+       fast_hot) and 47.4 degrees (200 pF, 5 mA, slow_cold) on the
+       extracted core, run of commit f73d905. The load-step and wake-up
+       runs at 200 pF and 1 nF were not made.

@@ -308,35 +308,52 @@ table with its cause and fix.
        matches the earlier bias within 0.02 dB.
    * - A release clamp that steered a 1/200 replica of the pass current
        straight into f2 held the output 17 mV low at 0.5 mA and 53 mV low at
-       5 mA (schematic, typical).
+       5 mA (schematic, typical, in a shortened release deck of one step
+       and two releases).
      - A preamplifier with 240 kohm loads gave a gain of only about 6, so at
        regulation the steering pair, in moderate inversion, still passed 3%
        of the replica current into f2, and any current there is an input
        offset of I / gm1.
      - The steering pair's output first loses a third of the replica current
-       (a 1/300 replica mirrored to gnd), so below the threshold it is exactly
-       zero. The excess enters a diode mirrored onto f1.
+       (a 1/300 replica mirrored to gnd), so at regulation nothing passes.
+       The excess enters a diode mirrored onto f1.
    * - With that outlet drawn as an NMOS diode from the steering node into f2,
-       the 5 to 0 mA release peak stayed at 1.304 V (schematic, fast_hot).
+       the 5 to 0 mA release peak stayed at 1.304 V (schematic, fast_hot,
+       shortened release deck).
      - The diode needed f2 plus its body-raised threshold, about 1.1 V, which
        the steering node never reached, and the preamplifier's 240 kohm loads
        lagged VOUT by about 20 ns, so it flipped only after the replica
        current had fallen.
      - 120 kohm loads on a 5 uA tail, and the outlet diode to gnd mirrored
        eight times onto f1, where it raises the load mirror's current. The
-       peak fell to 1.272 V.
+       peak fell to 1.272 V on the schematic.
    * - An ideal boost of fixed strength into f1 (3 mS above 1.26 V, up to
-       30 uA), tried as a behavioural source on the extracted amplifier, let
-       the output fall to 1.068 V after the 5 to 0.5 mA release at
-       slow_cold.
+       30 uA), tried as a behavioural source beside the extracted amplifier
+       of commit 33d4ae0, let the output fall to 1.094 V after the 5 to
+       0.5 mA release at slow_cold.
      - The boost lifted the pass gate to VIN, and the amplifier then needed
        about 350 ns to pull it back while the load discharged the output.
-     - The clamp's current is a replica of the pass current, so it fades as
-       the pass device turns off.
-   * - The phase margin with no load and 1 nF at fast_hot was 42.3 degrees on
-       the old extracted amplifier with the clamp added (crossover 1.8 MHz).
+     - The clamp's current is steered from a replica of the pass current, so
+       it fades as the pass device turns off.
+   * - Once drawn, that clamp did nothing: the release to no load peaked at
+       1.3344 V at fast_hot, against 1.3252 V without it (loadstep bench,
+       extracted amplifier, commit 0ec0d3e).
+     - The drawn wiring put 0.15 to 0.21 pF on qa, qb, qn and qref and 89 fF
+       between qa and qb, whose tracks and columns ran the full width and
+       height of the amplifier. The preamplifier lagged VOUT by about 30 ns,
+       and qn never reached the outlet diode's threshold.
+     - The clamp rows start 170 um from the left, next to the columns, the
+       two load resistors are separate groups, and the loads are 60 kohm on
+       a 10 uA tail, which keeps the gain and halves the delay. A 1/333
+       replica, subtracting 30% instead of a third, left the release peaks
+       lower (1.266 V at slow_cold, shortened release deck on the extracted
+       amplifier) but let 8.6 mV of offset through at 5 mA at fast_hot.
+   * - The phase margin with no load and 1 nF at fast_hot was 42.3 degrees
+       with the clamp added (crossover 1.8 MHz, stability bench on the
+       extracted amplifier of commit 33d4ae0 with the clamp's schematic
+       devices beside it).
      - The second pole gm2 Cc / (Cgate Cout) falls with Cout, and at no load
        gm2 comes from the divider alone.
      - The divider went from 150 to 200 uA (45.7 degrees), then the input
        tail from 10 to 8 uA (49.3 degrees). The margin at 5 mA with 200 pF
-       at slow_cold went from 46.6 to 47.3 degrees.
+       at slow_cold went from 46.6 to 47.3 degrees on the same netlist.

@@ -499,7 +499,9 @@ set ea_resistor_groups {
     xrqb
 }
 
-# A row whose first token is @X starts X um from the left.
+# A row whose first token is @X starts X um from the left. The clamp's rows
+# start near the columns, since full-width tracks on its preamplifier's
+# outputs delayed the clamp by 30 ns.
 set ea_rows {
     nmos  gnd   {dummy {xmn1 xmn2} dummy xmsd xmbd xmbn xmri}
     nmos  gnd   {dummy {xmc1 xmc2} dummy}

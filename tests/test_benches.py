@@ -10,12 +10,13 @@ from talvo.steps import measure_steps
 from talvo.wake import measure_brownout, measure_ramp, measure_wake
 from talvo.waveform import MeasurementError
 
-TIME = np.linspace(0, 49.6e-6, 99201)
+TIME = np.linspace(0, 45e-6, 90001)
 UP_EDGES = [20e-6, 26.25e-6, 32.5e-6, 38.75e-6]
 RAMP = 100e-9
 
-# the load deck's fifth step, released to no load
-LAST_EDGE = 44.4e-6
+# the load deck starts 5 us earlier and adds a fifth step, released to no load
+LOAD_EDGES = [edge - 5e-6 for edge in UP_EDGES]
+LAST_EDGE = 39.4e-6
 LAST_HOLD = 2.6e-6
 
 
@@ -26,7 +27,7 @@ def bump(time, start, depth, peak=0.2e-6):
 
 def step_stimulus(time, low, high, power_up=False, release_to_zero=False):
     points_t, points_v = ([0.0, 0.2e-6], [0.0, low]) if power_up else ([0.0], [low])
-    for edge in UP_EDGES:
+    for edge in LOAD_EDGES if release_to_zero else UP_EDGES:
         points_t += [edge, edge + RAMP, edge + 3e-6, edge + 3e-6 + RAMP]
         points_v += [low, high, high, low]
     if release_to_zero:
@@ -46,7 +47,7 @@ def logic(time, rises, falls):
 
 def write_steps(folder, writer, depths, pg_gaps=(), ready_gaps=()):
     vout = np.full(TIME.size, 1.2)
-    for edge, depth in zip(UP_EDGES, depths):
+    for edge, depth in zip(LOAD_EDGES, depths):
         vout -= bump(TIME, edge, depth)
         vout += bump(TIME, edge + 3e-6, depth / 2)
     vout -= bump(TIME, LAST_EDGE, 0.02)
@@ -117,7 +118,7 @@ def test_steps_fail_when_ready_never_rose(tmp_path, table_writer):
 
 def test_steps_fail_on_a_missing_step(tmp_path, table_writer):
     table_writer(tmp_path / "steps.txt", "time", TIME,
-                 {"v(vout)": np.full(TIME.size, 1.2), "v(stim)": np.interp(TIME, [0, 20e-6, 20.1e-6, 49.6e-6], [0.5, 0.5, 5, 5]),
+                 {"v(vout)": np.full(TIME.size, 1.2), "v(stim)": np.interp(TIME, [0, 20e-6, 20.1e-6, 45e-6], [0.5, 0.5, 5, 5]),
                   "v(ready)": logic(TIME, [14e-6], [1]), "v(pg)": logic(TIME, [5e-6], [1])})
     with pytest.raises(MeasurementError, match="5 steps"):
         measure_steps(tmp_path, "load")

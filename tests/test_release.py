@@ -9,11 +9,11 @@ from talvo.steps import measure_steps
 from talvo.transient import trough
 from talvo.waveform import MeasurementError
 
-TIME = np.linspace(0, 49.6e-6, 99201)
+TIME = np.linspace(0, 44.6e-6, 89201)
 RAMP = 100e-9
 HOLD = 3e-6
-UP_EDGES = [20e-6, 26.25e-6, 32.5e-6, 38.75e-6]
-LAST_EDGE = 44.4e-6
+UP_EDGES = [15e-6, 21.25e-6, 27.5e-6, 33.75e-6]
+LAST_EDGE = 39.4e-6
 LAST_HOLD = 2.6e-6
 
 
@@ -98,4 +98,4 @@ def test_trough_is_the_lowest_point_of_its_window():
     assert trough(TIME, signal, 9e-6, 12e-6) == pytest.approx(1.16, abs=1e-5)
     assert trough(TIME, signal, 29e-6, 32e-6) == pytest.approx(1.12, abs=1e-5)
     with pytest.raises(MeasurementError):
-        trough(TIME, signal, 48e-6, 52e-6)
+        trough(TIME, signal, 43e-6, 47e-6)
