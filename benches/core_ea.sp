@@ -27,9 +27,9 @@ rfb   fbin  fb   10k
 vvout hold  0    1.2
 rvout hold  vout 1
 
-* the clamp tap as the divider holds it at 1.2 V, through its 2 kohm
+* the clamp tap as the divider holds it at 1.2 V, through its 1.5 kohm
 vclamp tapin 0   0.5714
-rclamp tapin clamp 2k
+rclamp tapin clamp 1.5k
 
 xea   vin 0 en enb bgood vref fb gate vout pbias nbias clamp talvo_ea
 

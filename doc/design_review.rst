@@ -245,9 +245,12 @@ their coverage are listed in the next table.
        regulation point.
      - loadstep bench with a fifth step released to no load, project rows
        release_to_zero_peak (1.30 V), release_lowest (1.11 V) and
-       load_release_peak, at every corner on the extracted core, and at
-       fast_hot with 30 samples. Lowest output 1.1983 V (fast_hot, run of
-       commit f73d905).
+       load_release_peak, at every corner on the extracted core (runs of
+       commit d105600). The release peaks read 1.2605 to 1.2878 V to no
+       load and 1.2458 to 1.2734 V to 0.5 mA, against 1.3044 to 1.3253 V
+       and up to 1.2993 V on the extracted core of commit c35d87b, and the
+       lowest output 1.1983 V. With 30 samples at fast_hot they read 1.2540 to 1.2950 V
+       and 1.2336 to 1.2770 V, and the lowest output 1.1838 V.
    * - DR-13
      - The output-capacitor range rested on phase margin alone, and the
        no-load margin with 1 nF fell to 42.6 degrees at fast_hot (stability
