@@ -255,24 +255,36 @@ next table.
        VOUT returns while rst_n is high, project row short_restart
        (@SHORT_RESTART@).
    * - DR-12
-     - A comparator-switched release clamp leaves a discharge tail, and a
-       gate boost that turns the pass device off lets VOUT fall at 2 mV/ns.
+     - A release clamp switched by a comparator leaves a discharge tail,
+       since each nanosecond a 5 mA shunt stays on takes 16.7 mV off 300 pF.
+       A gate boost that turns the pass device off lets VOUT fall at
+       2 mV/ns.
      - major
-     - The clamp is proportional, zero at its threshold near 1.26 V, and
-       acts through the amplifier's folding node, so the loop keeps the pass
-       device on.
-     - loadstep bench, project rows release_to_zero_peak and release_lowest
-       beside load_release_peak at every corner (@RELEASE@); line-step and
-       wake rows as before.
+     - The clamp is proportional. Above 1.26 V it sinks current from f1 in
+       proportion to the overshoot, drawn from a replica of the pass
+       device, so it fades as the pass device turns off. A third of the
+       replica current is subtracted first, so the clamp is off at the
+       regulation point.
+     - loadstep bench with a fifth step released to no load, project rows
+       release_to_zero_peak (1.30 V), release_lowest (1.11 V) and
+       load_release_peak, at every corner on the extracted core (runs of
+       commit d105600). The release peaks read 1.2605 to 1.2878 V to no
+       load and 1.2458 to 1.2734 V to 0.5 mA, against 1.3044 to 1.3253 V
+       and up to 1.2993 V on the extracted core of commit c35d87b, and the
+       lowest output 1.1983 V. With 30 samples at fast_hot they read 1.2540 to 1.2950 V
+       and 1.2336 to 1.2770 V, and the lowest output 1.1838 V.
    * - DR-13
-     - The output-capacitor range rested on the phase margin alone, and the
-       no-load margin with 1 nF was 42.6 degrees at fast_hot.
+     - The output-capacitor range rested on phase margin alone, and the
+       no-load margin with 1 nF fell to 42.6 degrees at fast_hot (stability
+       bench, extracted core, commit 33d4ae0).
      - major
-     - The divider's current was raised and the loop resized so that the
-       margin holds from 200 pF to 1 nF.
-     - stability bench, project rows phase_margin_range_0ma and
-       phase_margin_range_5ma at 200 pF and 1 nF (@RANGE@). The load step and
-       wake-up at both ends, outside CI, are open.
+     - Divider current 200 uA and input tail 8 uA. The load-step and
+       wake-up runs at both ends of the range stay outside CI.
+     - stability bench at 200 pF and 1 nF (phase_margin_range_0ma,
+       phase_margin_range_5ma). Worst 48.7 degrees (1 nF, no load,
+       fast_hot) and 47.4 degrees (200 pF, 5 mA, slow_cold) on the
+       extracted core, run of commit f73d905. The load-step and wake-up
+       runs at 200 pF and 1 nF were not made.
    * - DR-14
      - A divider of 16 equal units plus tap segments cannot give the taps
        with one unit throughout.

@@ -431,7 +431,7 @@ gds write talvo_bias
 # fingers or rppd segments in series), then its nets in the schematic's
 # order. A MIM's first net is its top plate.
 set ea_devices {
-    xmt   pmos  8     2     1   {tail   pbias  vin    vin}
+    xmt   pmos  6.4   2     1   {tail   pbias  vin    vin}
     xm1   pmos  40    2     4   {f1     fb     tail   tail}
     xm2   pmos  40    2     4   {f2     vref   tail   tail}
     xmsb  pmos  4     2     1   {sinkb  pbias  vin    vin}
@@ -464,9 +464,22 @@ set ea_devices {
     xmrp  pmos  2     0.4   1   {enr    enb    vin    vin}
     xmpe  pmos  2     0.4   1   {gate   enr    vin    vin}
     xmpb  pmos  2     0.4   1   {gate   bgood  vin    vin}
+    xmqt  pmos  8     2     1   {qtail  pbias  vin    vin}
+    xmqa  pmos  20    1     2   {qa     vref   qtail  qtail}
+    xmqb  pmos  20    1     2   {qb     clamp  qtail  qtail}
+    xrqa  rppd  0.5   115   10  {qa     gnd}
+    xrqb  rppd  0.5   115   10  {qb     gnd}
+    xmqs  pmos  6     0.4   1   {qsrc   gate   vin    vin}
+    xmqr  pmos  2     0.4   1   {qref   gate   vin    vin}
+    xmqm  nmos  2     1     1   {qref   qref   gnd    gnd}
+    xmqn  nmos  2     1     1   {qn     qref   gnd    gnd}
+    xmqk  pmos  10    0.4   1   {qn     qb     qsrc   qsrc}
+    xmqd  pmos  10    0.4   1   {gnd    qa     qsrc   qsrc}
+    xmqo  nmos  2     0.5   1   {qn     qn     gnd    gnd}
+    xmqf  nmos  16    0.5   2   {f1     qn     gnd    gnd}
 }
 
-set ea_ports {vin gnd en enb bgood vref fb gate vout pbias nbias}
+set ea_ports {vin gnd en enb bgood vref fb gate vout pbias nbias clamp}
 
 # ------------------------------------------------------------------------------
 # Amplifier placement
@@ -482,14 +495,22 @@ set ea_resistor_groups {
     xrsd
     xrbp
     xrbn
+    xrqa
+    xrqb
 }
 
+# A row whose first token is @X starts X um from the left. The clamp's rows
+# start near the columns, since full-width tracks on its preamplifier's
+# outputs delayed the clamp by 30 ns.
 set ea_rows {
     nmos  gnd   {dummy {xmn1 xmn2} dummy xmsd xmbd xmbn xmri}
     nmos  gnd   {dummy {xmc1 xmc2} dummy}
     pmos  tail  {dummy {xm1 xm2 2} dummy | xmt xmsb xmbq xmbp}
     pmos  tail  {dummy {xm2 xm1 2} dummy | xmrp xmpe xmpb}
     pmos  vin   {dummy {xml1 xml2} dummy dummy {xmk1 xmk2} dummy}
+    nmos  gnd   {@170 dummy xmqm xmqn xmqo xmqf dummy}
+    pmos  qtail {@170 dummy {xmqa xmqb} dummy}
+    pmos  vin   {@170 xmqt xmqr xmqs xmqk xmqd}
 }
 
 # In the pair rows the fingers left of | sit inside the pair's guard ring,
@@ -679,6 +700,11 @@ set row_index 0
 set rows_right 0.0
 array set row_box {}
 foreach {kind dummy_net tokens} $ea_rows {
+    set start 0.0
+    if {[string index [lindex $tokens 0] 0] eq "@"} {
+        set start [string range [lindex $tokens 0] 1 end]
+        set tokens [lrange $tokens 1 end]
+    }
     set split [lsearch -exact $tokens |]
     if {$split < 0} {
         set parts [list $tokens]
@@ -712,7 +738,7 @@ foreach {kind dummy_net tokens} $ea_rows {
     set upper [expr {$channel + 1}]
     set channel_y($lower) $cursor
     set row_y [expr {$cursor + [channel_depth [llength [lsort -unique $below]]]}]
-    set x 0.0
+    set x $start
     set row_top $row_y
     set first_group 1
     foreach row $groups {

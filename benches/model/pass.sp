@@ -13,7 +13,7 @@ vdrain  vout 0 dc 1.2
 * pbias at VIN holds the limit's reference branch off, so the supply current
 * is the pass device's and the divider's alone. The limit then rests on its
 * sense resistor, above the fitted range.
-xpass vin gate vout 0 fb pg_rise pg_fall vin talvo_pass
+xpass vin gate vout 0 fb pg_rise pg_fall clamp vin talvo_pass
 
 .control
 set num_threads=1
