@@ -83,6 +83,17 @@ def test_release_peak_is_the_highest_after_release(tmp_path, table_writer, bumps
     assert measure_short(tmp_path)["short_release_peak_v"] == pytest.approx(1.26, abs=1e-4)
 
 
+def hold_pg_low(path, before):
+    """Rewrites pg as 0 before (or after) the short is removed."""
+    lines = path.read_text().splitlines()
+    pg_column = lines[0].split().index("v(pg)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if (float(row[0]) < REMOVE) == before:
+            row[pg_column] = "0.0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
 def test_release_peak_leaves_out_the_wake(tmp_path, table_writer):
     write_short(tmp_path, table_writer, bumps=((5e-6, 0.08), (26e-6, 0.03)))
     assert measure_short(tmp_path)["short_release_peak_v"] == pytest.approx(1.23, abs=1e-4)
@@ -96,14 +107,7 @@ def test_ready_before_pg_fails(tmp_path, table_writer):
 
 def test_output_that_never_came_up_fails(tmp_path, table_writer):
     write_short(tmp_path, table_writer)
-    path = tmp_path / "short.txt"
-    lines = path.read_text().splitlines()
-    pg_column = lines[0].split().index("v(pg)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        if float(row[0]) < REMOVE:
-            row[pg_column] = "0.0"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    hold_pg_low(tmp_path / "short.txt", before=True)
     with pytest.raises(MeasurementError, match="never came up"):
         measure_short(tmp_path)
 
@@ -123,14 +127,7 @@ def test_unsettled_current_fails(tmp_path, table_writer):
 
 def test_missing_pg_restart_fails(tmp_path, table_writer):
     write_short(tmp_path, table_writer)
-    path = tmp_path / "short.txt"
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    pg_column = lines[0].split().index("v(pg)")
-    for row in rows:
-        if float(row[0]) > REMOVE:
-            row[pg_column] = "0.0"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    hold_pg_low(tmp_path / "short.txt", before=False)
     with pytest.raises(MeasurementError, match="pg never rose"):
         measure_short(tmp_path)
 
