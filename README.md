@@ -13,12 +13,14 @@ holds (supply-referenced gate drive).
       │              │                  │                   │
  EN ─►├─ talvo_bias ─┼─ pbias nbias ───►├─ talvo_ea ─ gate ►├─ talvo_pass ─┬─► VOUT 1.20 V
       │  [drawn]     │  enb bgood       │  [drawn]          │  PMOS 600/0.4 │   300 pF
-      │  beta mult.  │                  │  folded cascode   │  rppd divider │
+      │  beta mult.  │                  │  folded cascode   │  current limit│
       │  + start-up  │                  │  Cc to VOUT ◄─────┼── fb          │
-      │  + headroom  │        VREF ────►│  VIN feed-forward │  pg taps      │
-      │    flag      │        0.6 V     │                   │               │
+      │  + headroom  │        VREF ────►│  VIN feed-forward │  rppd divider │
+      │    flag      │        0.6 V     │  release clamp ◄──┼── clamp tap   │
+      │              │                  │                   │  pg taps      │
       │              └─────────────────►├─ talvo_pg ◄───────┘               │
-      │                                 │  comparator, arm latch ──► pg, rst_n
+      │                                 │  comparator, arm latch,           │
+      │                                 │  collapse detector ──► pg, rst_n  │
       │                                                                     │
  CLK 1 MHz ───────────────────────────────► talvo_seq (SystemVerilog) ──────┴─► READY
 ```
