@@ -10,7 +10,9 @@ venable en_src  0 pwl(0 0 1u 0 1.01u {vdd})
 xdrive  vin_src en_src vin en vref clk 0 talvo_drive
 
 xldo  vin 0 vout en vref pg rst_n talvo_ldo
-xcout vout 0 cap_cmim w=70u l=70u m=41
+* output capacitor in 70 um squares of 7.35 pF, 41 for the specified 300 pF
+.param cout_cells = 41
+xcout vout 0 cap_cmim w=70u l=70u m={cout_cells}
 
 * load of 1 mA per volt of stim; steps 0, 0.25, 0.5 and 0.75 us after a clock
 * edge, then a fifth step that releases to no load. The steps start at 15 us,

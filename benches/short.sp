@@ -12,7 +12,9 @@ xdrive  vin_src en_src vin en vref clk 0 talvo_drive
 * the output current is read through vprobe, between the pin and the load
 xldo   vin 0 vpin en vref pg rst_n talvo_ldo
 vprobe vpin vout 0
-xcout  vout 0 cap_cmim w=70u l=70u m=41
+* output capacitor in 70 um squares of 7.35 pF, 41 for the specified 300 pF
+.param cout_cells = 41
+xcout  vout 0 cap_cmim w=70u l=70u m={cout_cells}
 iload  vout 0 5m
 
 * The short is a 400 um kit NMOS, driven to 3 V through 1 kohm with 10 ns
