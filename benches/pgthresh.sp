@@ -50,9 +50,10 @@ save vout pg rst_n pgh rsh
 * Slow sweep, 1.00 to 1.25 to 1.00 V
 * ------------------------------------------------------------------------------
 
-* 50 ns step limit, because with the drawn bias 4 of 90 runs stalled at
-* the rising trip with 100 ns
-tran 20n 290u 0 50n
+* 40 ns step limit. With the drawn bias 4 of 90 runs stalled at the rising
+* trip with 100 ns, and with the clamp tap, the current limit and the
+* collapse detector added one (typical, sample 6) stalled at 50 ns.
+tran 20n 290u 0 40n
 let t_rise = -1
 let t_fall = -1
 let rst_end = -1

@@ -17,14 +17,16 @@ vprobe vpin vout 0
 xcout  vout 0 cap_cmim w=70u l=70u m={cout_cells}
 iload  vout 0 5m
 
-* The short is a 400 um kit NMOS, driven to 3 V through 1 kohm with 10 ns
-* edges, from 6 to 16 us. It holds the output under 0.1 V against 20 mA. It
-* comes once pg is high and before READY, which saves 10 us of run, since a
-* sequencer that restarts without a reset shows either way.
+* The short is a 1200 um kit NMOS, driven to 3 V through 1 kohm with 10 ns
+* edges, from 6 to 16 us. It holds the output under 0.2 V against the 100 mA
+* or so of a pass device with no limit at 3.0 V, so that a broken limiter
+* still reads as a current. A 400 um short left 0.44 V there. It comes once
+* pg is high and before READY, which saves 10 us of run, since a sequencer
+* that restarts without a reset shows either way.
 vshort sdrive 0 pwl(0 0 6u 0 6.01u 3 16u 3 16.01u 0)
 rshort sdrive sgate 1k
-xshort vout sgate 0 0 sg13_hv_nmos w=400u l=0.45u ng=40
-+ as=76p ad=68p ps=428u pd=407u
+xshort vout sgate 0 0 sg13_hv_nmos w=1200u l=0.45u ng=120
++ as=220p ad=204p ps=1244u pd=1221u
 
 * The sequencer wakes with ready = 1 and count = 8 whenever the output
 * returns while rst_n is high, so a missing reset shows as an early READY.
