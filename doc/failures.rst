@@ -408,3 +408,22 @@ table with its cause and fix.
      - The divider went from 150 to 200 uA (45.7 degrees), then the input
        tail from 10 to 8 uA (49.3 degrees). The margin at 5 mA with 200 pF
        at slow_cold went from 46.6 to 47.3 degrees on the same netlist.
+   * - The planted fault with the sense device's drain on VOUT was not
+       caught in the whole sign-off run of commit 302c380: at 3.0 V of input
+       the short bench gave no figure at three corners, since the output
+       stayed at 0.30 to 0.44 V, above the bench's 0.2 V check of a held
+       short.
+     - A 400 um short from VOUT to ground holds 20 mA under 0.1 V, but
+       without the limit the pass device drives about 100 mA into it at
+       3.0 V.
+     - The short is 1200 um. With the fault the bench now reads 22.7 to
+       97.6 mA at every corner and input, and the limited short 11.2 to
+       15.1 mA as before.
+   * - In the same run one of 90 power-good runs (typical, sample 6) stopped
+       with timestep too small at node vin at the rising trip, 92.9 us into
+       the sweep.
+     - Not analysed further. The draws and nodes of the clamp tap, the
+       current limit and the collapse detector changed the sweep, whose step
+       limit was 50 ns.
+     - A 40 ns step limit. The run then completes with the rising threshold
+       at 1.1437 V, the same as at 25 and 35 ns within 0.1 mV.

@@ -92,10 +92,12 @@ xmpu gate pm   vin vin sg13_hv_pmos w=5u l=0.4u
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* gate strap across 60 fingers, vout bus to the macro edge, fb run to the EA
+* gate strap across 60 fingers, vout bus to the macro edge, fb and clamp
+* runs to the EA
 xcwg  gate vin  cparasitic c=40f
 xcwo  vout gnd  cparasitic c=80f
 xcwf  fb   gnd  cparasitic c=8f
+xcwc  clamp gnd cparasitic c=8f
 xcwr  pg_rise gnd cparasitic c=5f
 xcwl  pg_fall gnd cparasitic c=5f
 
