@@ -112,7 +112,7 @@ Condition           Range               Note
 Input (VIN)         1.8 to 3.0 V        10% ASK dips at 106 kbit/s
 Temperature         -40 to 85 C
 Load                0 to 5 mA
-Output capacitor    300 pF              cap_cmim, on chip
+Output capacitor    300 pF              cap_cmim, on chip (section 5.3)
 Reference (VREF)    0.6 V               through 10 kohm
 Clock (CLK)         1 MHz               VOUT level
 =================== =================== ==========================================
@@ -168,24 +168,89 @@ READY clears at the second of two consecutive low reads of pg, and at once
 when EN falls. A dip that holds pg low for less than one clock period never
 clears it.
 
+5.1 Release clamp
+~~~~~~~~~~~~~~~~~
+
 On a load release the amplifier lifts the pass gate only at its load's
 current, so VOUT overshoots until the gate has moved. Above 1.26 V a release
 clamp in the amplifier compares a divider tap with VREF and adds to that
 current in proportion to the overshoot. The added current is drawn from a
 replica of the pass device, so it fades as the pass device turns off and
 never leaves the output falling. At the regulation point the clamp is off
-and draws its preamplifier's 10 uA and about 2.7 uA in its replicas.
+and draws its preamplifier's 10 uA and about 2.7 uA in its replicas. The
+release peaks and the lowest output after a release are given in the next
+table (loadstep bench at 1.8 V, sign-off run of commit 5994df6, extracted bias and amplifier).
 
-A sense device at 1/300 of the pass device compares its current with a
-reference share and a resistor. Above the limit its excess is mirrored onto
-the pass gate, so a short to ground draws 11.3 to 15.4 mA over the three
-corners at 1.8 and 3.0 V of input (``signoff sim signoff/talvo.toml short``
-at commit 3d3f898, schematic of the pass device and the power-good block with
-the core drawn). While the output is held low the amplifier saturates, and
-once the short is removed Cc throttles the gate as at wake-up, so the output
-ramps back without overshoot. When VOUT falls below about 0.7 V a detector in
-the VIN domain resets the arm latch, which holds rst_n low until pg rises
-again, and READY returns nine clocks after pg.
+=============================== ================= ================= =================
+Figure                          typical           slow_cold         fast_hot
+=============================== ================= ================= =================
+Peak, 5 to 0.5 mA release       1.2551 V          1.2734 V          1.2459 V
+Peak, 5 mA to no-load release   1.2665 V          1.2878 V          1.2605 V
+Lowest output after a release   1.1992 V          1.1998 V          1.1983 V
+=============================== ================= ================= =================
+
+With 30 mismatch samples at fast_hot the peaks read 1.2336 to 1.2770 V and
+1.2540 to 1.2950 V and the lowest output 1.1838 V (loadstep bench with
+``--samples 30`` at commit d105600). Without the clamp the release to no load
+peaked at 1.3044 V (slow_cold), 1.3148 V (typical) and 1.3253 V (fast_hot) on
+the extracted core of commit c35d87b.
+
+5.2 Output current limit and recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sense device at 1/300 of the pass device fills a share of the reference
+current and a resistor. Above the limit its excess is mirrored onto the pass
+gate toward VIN. The share rises with temperature and the resistor's part,
+set by an NMOS threshold, falls, so the limit spans less than 2 to 1 over the
+corners and the limit's own crossings. While the output is shorted the
+limiter holds the gate, and once the short is removed Cc throttles the gate
+as at wake-up, so the output ramps back without overshoot. With the sense
+device's drain on VOUT (the planted fault ``sense_drain_on_vout.patch``) the
+short draws 22.7 to 97.6 mA and the output peaks at 2.91 V once the short is
+removed (short bench at fast_hot on a patched copy of commit 42811e3).
+
+When VOUT falls below about 0.7 V (0.64 to 0.80 V over the corners and
+crossings) a detector in the VIN domain resets the arm latch, which holds
+rst_n low until pg rises again. The sequencer, which runs from VOUT and loses
+its state, then restarts from reset. The short-circuit figures are given in
+the next table (short bench, a 1200 um kit NMOS from VOUT to ground for
+10 us at a 5 mA load, sign-off run of commit 5994df6).
+
+=============================== ================= ================= =================
+Figure                          typical           slow_cold         fast_hot
+=============================== ================= ================= =================
+Short current (mA), 1.8 / 3.0 V 12.94 / 12.74     11.36 / 11.16     15.11 / 14.96
+Peak after the short            1.1998 V          1.1996 V          1.1981 V
+Clocks from pg to READY         9                 9                 9
+=============================== ================= ================= =================
+
+At the limit's crossings, on the schematic, the short current is 10.22 mA
+(1.8 V) and 10.05 mA (3.0 V) at ff, -40 C with resistors wcs, and 17.04 mA
+(3.0 V) at ss, 85 C with resistors bcs (``signoff sim
+crossings/talvo_crossings.toml --schematic short --corner NAME --samples 0``
+at commit 3d3f898). At that second crossing the regulator does not wake at
+1.8 V, because bgood's headroom check asks for 1.80 to 1.85 V of input
+there. The case is listed in ``signoff/pending``.
+
+5.3 Output capacitor
+~~~~~~~~~~~~~~~~~~~~
+
+The loop is stable from 200 pF to 1 nF of output capacitance. The phase
+margins at both ends are given in the next table (stability bench, sign-off run of commit 5994df6,
+extracted bias and amplifier).
+
+=============================== ================= ================= =================
+Phase margin (deg)              typical           slow_cold         fast_hot
+=============================== ================= ================= =================
+No load, 200 pF / 1 nF          67.9 / 52.4       65.9 / 55.6       69.3 / 48.6
+5 mA, 200 pF / 1 nF             49.9 / 70.4       47.5 / 67.9       55.6 / 72.1
+=============================== ================= ================= =================
+
+The load step and the wake-up have been run at 300 pF only. With a fixed
+excess charge the release peak grows as 1/Cout, so at 200 pF the release
+peaks may come closer to 1.30 V than the table of section 5.1 shows. Until
+those runs are made, the range in which every row is shown to hold is 300 pF
+for the transient rows and 200 pF to 1 nF for the phase margin.
 
 6. Electrical characteristics
 -----------------------------
@@ -330,7 +395,10 @@ The routed sequencer is shown below (``make flow-png``).
 The bias and the error amplifier are drawn by ``layout/core.tcl`` in Magic
 from the kit's device generators. The amplifier's input pair is
 common-centroid (ABBA over BAAB) with dummies in its own guarded n-well, and
-its sinks, cascodes and load are interdigitated with dummies. Both blocks
+its sinks, cascodes and load are interdigitated with dummies. The release
+clamp stands in rows of its own beside the nets' metal4 columns, because
+drawn at the far end of the rows its wiring delayed it by about 30 ns and it
+no longer held the release peak. Both blocks
 pass the kit's DRC deck with no error and match their schematics in LVS, in
 the run ``signoff run signoff/talvo_core.toml``, whose rows are given in
 section 6. Their layouts, made by ``make layout-png``, are shown below.
@@ -368,16 +436,20 @@ and current injections and reads the margin at the last 0 dB crossing.
 --------------
 
 Every row of the specification and of the project is met in the run of
-section 6, at every corner, and both configurations are signed off. Only the
-supply-rejection stretch aim of 30 dB at 1.8 V is missed: 29.86 dB at 1 MHz
-(fast_hot) and 22.90 dB at the worst point from 100 Hz to 10 MHz
-(slow_cold). The pass device's gds against the output capacitor (at 10 MHz)
-and the loop's peaking near its crossover set the worst points. It stands in
-``signoff/pending`` with its five attempts. The model's own rejection at
-1 MHz met its stretch row with 30.32 dB at slow_cold until the input tail
-and the divider current were changed for the output-capacitor range, and
-now reads 27.01 dB at fast_hot (model bench, commit f73d905).
+section 6, at every corner. The supply-rejection stretch aim of 30 dB at
+1.8 V is missed: 29.30 dB at 1 MHz (fast_hot) and 23.16 dB at the worst
+point from 100 Hz to 10 MHz (slow_cold). The pass device's gds against the
+output capacitor (at 10 MHz) and the loop's peaking near its crossover set
+the worst points. It stands in ``signoff/pending`` with its five attempts.
+The model's own rejection at 1 MHz met its stretch row with 30.32 dB at
+slow_cold until the input tail and the divider current were changed for the
+output-capacitor range, and now reads 27.05 dB at fast_hot.
 
 The corner crossings were run before bgood's low-input hold was added and
-were not run again. The sequencer flow's figures exclude KLayout's density
-rules (section 9). Noise was not simulated.
+were not run again, apart from the short bench at the limit's two crossings
+(section 5.2). At ss, 85 C with resistors bcs the regulator does not wake at
+1.8 V. The load step, wake-up and short at 200 pF and 1 nF were not run
+(section 5.3). The sequencer flow's figures exclude KLayout's density rules
+(section 9). Noise was not simulated. The whole CI run of commit 5994df6 took 45 min 39 s
+on 8 cores (315 CPU minutes), above the 37 minutes of the run before the
+clamp and the limit.

@@ -243,7 +243,7 @@ next table.
        amplifier saturates, and as it rises Cc throttles the gate as at
        wake-up.
      - short bench at every corner, project row short_release_peak
-       (@SHORT_PEAK@). The same case at 200 pF is not yet run.
+       (1.1981 to 1.1998 V, sign-off run of commit 5994df6). The same case at 200 pF is not yet run.
    * - DR-11
      - The sequencer runs from VOUT and loses its state when VOUT collapses,
        while the arm latch stays set, so rst_n returns with VOUT as a
@@ -253,7 +253,7 @@ next table.
        below about 0.7 V.
      - short bench with the sequencer waking in its worst state whenever
        VOUT returns while rst_n is high, project row short_restart
-       (@SHORT_RESTART@).
+       (9 clocks at every corner, sign-off run of commit 5994df6).
    * - DR-12
      - A release clamp switched by a comparator leaves a discharge tail,
        since each nanosecond a 5 mA shunt stays on takes 16.7 mV off 300 pF.
@@ -299,7 +299,7 @@ next table.
      - Both crossings join the crossings run, and the limit's threshold
        takes an NMOS threshold against the reference share, which leans the
        other way with temperature.
-     - short bench at both crossings, outside CI (@CROSS@).
+     - short bench at both crossings, outside CI (10.22 and 10.05 mA at 1.8 and 3.0 V at ff, -40 C with resistors wcs, 17.04 mA at 3.0 V at ss, 85 C with resistors bcs, where the regulator does not wake at 1.8 V; schematic, commit 3d3f898).
    * - DR-16
      - The divider current was given as 100 uA in one part of the plan and
        150 uA in another.
@@ -312,7 +312,9 @@ next table.
      - minor
      - Regulation figures from settled points, and a CPU figure for every
        new bench.
-     - @CI@
+     - open: the whole CI run of commit 5994df6 took 45 min 39 s on 8
+       cores and 315 CPU minutes, of which the regulation bench takes about
+       159 over its 270 runs (ci_time in pending).
 
 5. Third review
 ---------------
@@ -345,8 +347,8 @@ their coverage are listed in the next table.
        1.30 V that the specification sets at wake-up.
      - major
      - The proportional release clamp of DR-12, aimed at 1.28 V.
-     - loadstep bench at every corner (@RELEASE@), and its 30 samples at
-       fast_hot (@SAMPLES@).
+     - loadstep bench at every corner (release_to_zero_peak 1.2605 to 1.2878 V, load_release_peak 1.2459 to 1.2734 V, release_lowest 1.1983 V at worst, sign-off run of commit 5994df6), and its 30 samples at
+       fast_hot (1.2336 to 1.2770 V to 0.5 mA and 1.2540 to 1.2950 V to no load, lowest output 1.1838 V, commit d105600).
    * - R-10
      - The README's generated results block named a temporary folder of the
        machine that made the run.
