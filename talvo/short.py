@@ -5,10 +5,10 @@
 import numpy as np
 
 from talvo.report import main
+from talvo.steps import LOGIC_LEVEL
 from talvo.transient import crossings, edge_starts, value_at, window
 from talvo.waveform import MeasurementError, read_table
 
-LOGIC_LEVEL = 0.6     # V, half of the 1.2 V domain
 CELL_LEVEL = 0.4      # V, below which the sequencer's cells do not switch
 SHORTED_LEVEL = 0.2   # V, highest output that counts as held by the short
 SETTLED_SPAN = 1e-6   # s, averaged for the current in the short
@@ -61,8 +61,9 @@ def restart_clocks(time, vout, clock, pg, ready, applied, removed):
     pg_rise = pg_rises[0]
 
     low_span = (time > collapses[0]) & (time < pg_rise)
-    if np.any(ready_high(ready, vout) & low_span):
-        early = time[np.nonzero(ready_high(ready, vout) & low_span)[0][0]]
+    early_high = ready_high(ready, vout) & low_span
+    if np.any(early_high):
+        early = time[np.nonzero(early_high)[0][0]]
         raise MeasurementError(f"READY was high at {early * 1e6:.3f} us while the output was low, before pg rose")
 
     ready_rises = [moment for moment in crossings(time, ready, LOGIC_LEVEL, +1) if moment > pg_rise]
