@@ -1,4 +1,4 @@
-* talvo loadstep : 0.5 to 5 mA steps at four clock phases, then a release to no load
+* talvo loadstep : idle step to 5 mA, then 0.5 to 5 mA steps at four clock phases
 
 .include $ROOT/ip/talvo_ldo.spice
 .include $ROOT/benches/drive.spice
@@ -14,17 +14,19 @@ xldo  vin 0 vout en vref pg rst_n talvo_ldo
 .param cout_cells = 41
 xcout vout 0 cap_cmim w=70u l=70u m={cout_cells}
 
-* load of 1 mA per volt of stim; steps 0, 0.25, 0.5 and 0.75 us after a clock
-* edge, then a fifth step that releases to no load. The steps start at 15 us,
-* 2 us after READY at slow_cold, and the fifth starts as the fourth release's
-* 2.5 us window ends and holds 5 mA for 2.6 us, which leaves its settling
-* window whole. The run is then no longer than with four steps from 20 us.
-vstim stim 0 pwl(0 0.5
-+ 15u 0.5    15.1u 5    18u 5    18.1u 0.5
-+ 21.25u 0.5 21.35u 5   24.25u 5 24.35u 0.5
-+ 27.5u 0.5  27.6u 5    30.5u 5  30.6u 0.5
-+ 33.75u 0.5 33.85u 5   36.75u 5 36.85u 0.5
-+ 39.4u 0.5  39.5u 5    42u 5    42.1u 0)
+* Load of 1 mA per volt of stim, none until the idle step, so that the sink
+* never pulls the unpowered output below ground. The idle step from no load
+* to 5 mA comes at 16 us, 3 us after READY at slow_cold, and is released to
+* no load 2.6 us later, which leaves both 2.5 us windows whole. The 0.5 mA
+* level then has 2.25 us to settle before the four steps at 0.5, 0.75, 0 and
+* 0.25 us after a clock edge, each held 2.6 us at 5 mA and 2.65 us at 0.5 mA.
+vstim stim 0 pwl(0 0
++ 16u 0      16.1u 5    18.6u 5    18.7u 0
++ 21.15u 0   21.25u 0.5
++ 23.5u 0.5  23.6u 5    26.1u 5    26.2u 0.5
++ 28.75u 0.5 28.85u 5   31.35u 5   31.45u 0.5
++ 34u 0.5    34.1u 5    36.6u 5    36.7u 0.5
++ 39.25u 0.5 39.35u 5   41.85u 5   41.95u 0.5)
 gload vout 0 stim 0 1m
 
 xseq   clk rst_n pg ready vout 0 talvo_seq_harness
@@ -37,7 +39,7 @@ set wr_vecnames
 save v(vout) v(stim) v(ready) v(pg)
 * start from zero as VIN ramps up, since the power-down operating point can
 * fail at slow_cold
-tran 5n 44.6u uic
+tran 5n 44.5u uic
 wrdata steps.txt v(vout) v(stim) v(ready) v(pg)
 .endc
 .end

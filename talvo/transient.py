@@ -58,6 +58,30 @@ def edge_starts(time, stimulus, direction, after=None, low=None):
     return crossings(time, stimulus, level, direction)
 
 
+def level_edges(time, stimulus, gap=10e-9):
+    """Edges of a stimulus that moves between flat levels, as (start, old level, new level).
+
+    Each edge starts where it has left its old level by 2% of its own swing.
+    Moving stretches less than gap apart are one edge, since the solver can
+    take steps so short inside a ramp that the stimulus seems to pause.
+    """
+    moving = np.nonzero(np.diff(stimulus) != 0)[0]
+    if moving.size == 0:
+        raise MeasurementError("the stimulus never moves")
+    breaks = np.nonzero(time[moving[1:]] - time[moving[:-1] + 1] >= gap)[0]
+    firsts = np.concatenate(([moving[0]], moving[breaks + 1]))
+    lasts = np.concatenate((moving[breaks], [moving[-1]])) + 1
+    edges = []
+    for first, last in zip(firsts, lasts):
+        old, new = float(stimulus[first]), float(stimulus[last])
+        if new == old:
+            raise MeasurementError(f"the stimulus leaves {old:.4g} at {time[first]:.4g} s and returns to it")
+        level = old + 0.02 * (new - old)
+        start = crossings(time[first:last + 1], stimulus[first:last + 1], level, 1 if new > old else -1)
+        edges.append((start[0], old, new))
+    return edges
+
+
 def undershoot(time, signal, start, stop, lead=0.0):
     """Drop of the signal below its value lead seconds before start, within start to stop."""
     baseline = value_at(time, signal, start - lead)

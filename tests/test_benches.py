@@ -14,10 +14,12 @@ TIME = np.linspace(0, 45e-6, 90001)
 UP_EDGES = [20e-6, 26.25e-6, 32.5e-6, 38.75e-6]
 RAMP = 100e-9
 
-# the load deck starts 5 us earlier and adds a fifth step, released to no load
-LOAD_EDGES = [edge - 5e-6 for edge in UP_EDGES]
-LAST_EDGE = 39.4e-6
-LAST_HOLD = 2.6e-6
+# the load deck steps from no load to 5 mA at 16 us, releases to no load,
+# preloads 0.5 mA and then steps at four clock phases
+IDLE_EDGE = 16e-6
+PRELOAD_EDGE = 21.15e-6
+LOAD_EDGES = [23.5e-6, 28.75e-6, 34e-6, 39.25e-6]
+LOAD_HOLD = 2.6e-6
 
 
 def bump(time, start, depth, peak=0.2e-6):
@@ -25,17 +27,24 @@ def bump(time, start, depth, peak=0.2e-6):
     return depth * x * np.exp(1 - x)
 
 
-def step_stimulus(time, low, high, power_up=False, release_to_zero=False):
+def step_stimulus(time, low, high, power_up=False):
     points_t, points_v = ([0.0, 0.2e-6], [0.0, low]) if power_up else ([0.0], [low])
-    for edge in LOAD_EDGES if release_to_zero else UP_EDGES:
+    for edge in UP_EDGES:
         points_t += [edge, edge + RAMP, edge + 3e-6, edge + 3e-6 + RAMP]
         points_v += [low, high, high, low]
-    if release_to_zero:
-        points_t += [LAST_EDGE, LAST_EDGE + RAMP, LAST_EDGE + LAST_HOLD, LAST_EDGE + LAST_HOLD + RAMP]
-        points_v += [low, high, high, 0.0]
     points_t.append(time[-1])
     points_v.append(points_v[-1])
     return np.interp(time, points_t, points_v)
+
+
+def load_stimulus(time, idle_edge=IDLE_EDGE):
+    points_t = [0.0, idle_edge, idle_edge + RAMP, idle_edge + LOAD_HOLD, idle_edge + LOAD_HOLD + RAMP,
+                PRELOAD_EDGE, PRELOAD_EDGE + RAMP]
+    points_v = [0.0, 0.0, 5.0, 5.0, 0.0, 0.0, 0.5]
+    for edge in LOAD_EDGES:
+        points_t += [edge, edge + RAMP, edge + LOAD_HOLD, edge + LOAD_HOLD + RAMP]
+        points_v += [0.5, 5.0, 5.0, 0.5]
+    return np.interp(time, points_t + [time[-1]], points_v + [0.5])
 
 
 def logic(time, rises, falls):
@@ -45,22 +54,19 @@ def logic(time, rises, falls):
     return level
 
 
-def write_steps(folder, writer, depths, pg_gaps=(), ready_gaps=()):
+def write_steps(folder, writer, depths, pg_gaps=(), ready_gaps=(), idle_depth=0.02, ready_rise=14e-6,
+                idle_edge=IDLE_EDGE, wake_dip=0.0):
     vout = np.full(TIME.size, 1.2)
+    vout -= bump(TIME, idle_edge, idle_depth)
+    vout += bump(TIME, idle_edge + LOAD_HOLD, 0.05)
     for edge, depth in zip(LOAD_EDGES, depths):
         vout -= bump(TIME, edge, depth)
-        vout += bump(TIME, edge + 3e-6, depth / 2)
-    vout -= bump(TIME, LAST_EDGE, 0.02)
-    vout += bump(TIME, LAST_EDGE + LAST_HOLD, 0.05)
+        vout += bump(TIME, edge + LOAD_HOLD, depth / 2)
+    vout -= bump(TIME, 1e-6, wake_dip, peak=0.5e-6)
     pg = logic(TIME, [5e-6] + [gap[1] for gap in pg_gaps], [gap[0] for gap in pg_gaps] + [1])
-    ready = logic(TIME, [14e-6] + [gap[1] for gap in ready_gaps], [gap[0] for gap in ready_gaps] + [1])
-    writer(
-        folder / "steps.txt",
-        "time",
-        TIME,
-        {"v(vout)": vout, "v(stim)": step_stimulus(TIME, 0.5, 5.0, release_to_zero=True), "v(ready)": ready,
-         "v(pg)": pg},
-    )
+    ready = logic(TIME, [ready_rise] + [gap[1] for gap in ready_gaps], [gap[0] for gap in ready_gaps] + [1])
+    writer(folder / "steps.txt", "time", TIME,
+           {"v(vout)": vout, "v(stim)": load_stimulus(TIME, idle_edge), "v(ready)": ready, "v(pg)": pg})
 
 
 @pytest.mark.parametrize("depths", [(0.04, 0.07, 0.055, 0.03), (0.03, 0.055, 0.04, 0.07)])
@@ -87,11 +93,14 @@ def test_load_settling_is_that_of_the_slowest_phase(tmp_path, table_writer):
 
 
 def test_ready_falls_and_pg_pulses_are_counted(tmp_path, table_writer):
-    write_steps(tmp_path, table_writer, (0.02,) * 4, pg_gaps=[(20.1e-6, 20.5e-6), (33e-6, 34.2e-6)],
-                ready_gaps=[(34.5e-6, 40e-6)])
+    write_steps(tmp_path, table_writer, (0.02,) * 4, pg_gaps=[(16.3e-6, 16.9e-6), (23.6e-6, 24e-6), (34e-6, 35.2e-6)],
+                ready_gaps=[(35.5e-6, 41e-6)])
     figures = measure_steps(tmp_path, "load")
     assert figures["ready_falls"] == 1
     assert figures["pg_low_us"] == pytest.approx(1.2, abs=0.002)
+    # the idle step's window is counted apart
+    assert figures["idle_ready_falls"] == 0
+    assert figures["idle_pg_low_us"] == pytest.approx(0.6, abs=0.002)
 
 
 @pytest.mark.parametrize("power_up", [False, True])
@@ -118,9 +127,9 @@ def test_steps_fail_when_ready_never_rose(tmp_path, table_writer):
 
 def test_steps_fail_on_a_missing_step(tmp_path, table_writer):
     table_writer(tmp_path / "steps.txt", "time", TIME,
-                 {"v(vout)": np.full(TIME.size, 1.2), "v(stim)": np.interp(TIME, [0, 20e-6, 20.1e-6, 45e-6], [0.5, 0.5, 5, 5]),
+                 {"v(vout)": np.full(TIME.size, 1.2), "v(stim)": np.interp(TIME, [0, 21e-6, 21.1e-6, 45e-6], [0, 0, 5, 5]),
                   "v(ready)": logic(TIME, [14e-6], [1]), "v(pg)": logic(TIME, [5e-6], [1])})
-    with pytest.raises(MeasurementError, match="5 steps"):
+    with pytest.raises(MeasurementError, match="0 rising"):
         measure_steps(tmp_path, "load")
 
 

@@ -9,12 +9,12 @@ from talvo.steps import measure_steps
 from talvo.transient import trough
 from talvo.waveform import MeasurementError
 
-TIME = np.linspace(0, 44.6e-6, 89201)
+TIME = np.linspace(0, 44.5e-6, 89001)
 RAMP = 100e-9
-HOLD = 3e-6
-UP_EDGES = [15e-6, 21.25e-6, 27.5e-6, 33.75e-6]
-LAST_EDGE = 39.4e-6
-LAST_HOLD = 2.6e-6
+HOLD = 2.6e-6
+IDLE_EDGE = 16e-6
+PRELOAD_EDGE = 21.15e-6
+UP_EDGES = [23.5e-6, 28.75e-6, 34e-6, 39.25e-6]
 
 
 def bump(start, height, peak_time=0.2e-6):
@@ -22,29 +22,29 @@ def bump(start, height, peak_time=0.2e-6):
     return height * x * np.exp(1 - x)
 
 
-def stimulus(last_level=0.0):
-    points_t, points_v = [0.0], [0.5]
+def stimulus(zero_level=0.0):
+    points_t = [0.0, IDLE_EDGE, IDLE_EDGE + RAMP, IDLE_EDGE + HOLD, IDLE_EDGE + HOLD + RAMP,
+                PRELOAD_EDGE, PRELOAD_EDGE + RAMP]
+    points_v = [0.0, 0.0, 5.0, 5.0, zero_level, zero_level, 0.5]
     for edge in UP_EDGES:
         points_t += [edge, edge + RAMP, edge + HOLD, edge + HOLD + RAMP]
         points_v += [0.5, 5.0, 5.0, 0.5]
-    points_t += [LAST_EDGE, LAST_EDGE + RAMP, LAST_EDGE + LAST_HOLD, LAST_EDGE + LAST_HOLD + RAMP, TIME[-1]]
-    points_v += [0.5, 5.0, 5.0, last_level, last_level]
-    return np.interp(TIME, points_t, points_v)
+    return np.interp(TIME, points_t + [TIME[-1]], points_v + [0.5])
 
 
-def write(folder, writer, light_peaks, zero_peak, light_dips=(0, 0, 0, 0), zero_dip=0.0, last_level=0.0):
+def write(folder, writer, light_peaks, zero_peak, light_dips=(0, 0, 0, 0), zero_dip=0.0, zero_level=0.0):
     """Output with known peaks after each release and known dips 1.5 us after them."""
     vout = np.full(TIME.size, 1.2)
+    vout -= bump(IDLE_EDGE, 0.09)
+    vout += bump(IDLE_EDGE + HOLD, zero_peak, 0.1e-6)
+    vout -= bump(IDLE_EDGE + HOLD + 1.5e-6, zero_dip)
     for edge, height, dip in zip(UP_EDGES, light_peaks, light_dips):
         vout -= bump(edge, 0.05)
         vout += bump(edge + HOLD, height, 0.1e-6)
         vout -= bump(edge + HOLD + 1.5e-6, dip)
-    vout -= bump(LAST_EDGE, 0.09)
-    vout += bump(LAST_EDGE + LAST_HOLD, zero_peak, 0.1e-6)
-    vout -= bump(LAST_EDGE + LAST_HOLD + 1.5e-6, zero_dip)
     logic = np.where(TIME > 14e-6, 1.2, 0.0)
     writer(folder / "steps.txt", "time", TIME,
-           {"v(vout)": vout, "v(stim)": stimulus(last_level), "v(ready)": logic, "v(pg)": logic})
+           {"v(vout)": vout, "v(stim)": stimulus(zero_level), "v(ready)": logic, "v(pg)": logic})
 
 
 @pytest.mark.parametrize("light, zero", [((0.03, 0.05, 0.04, 0.02), 0.07), ((0.03, 0.08, 0.04, 0.02), 0.06)])
@@ -62,9 +62,10 @@ def test_release_peaks_are_kept_apart(tmp_path, table_writer, light, zero):
 def test_lowest_output_after_any_release(tmp_path, table_writer, light_dips, zero_dip, lowest):
     write(tmp_path, table_writer, (0.03,) * 4, 0.05, light_dips, zero_dip)
     figures = measure_steps(tmp_path, "load")
-    # the 90 mV dip of the fifth step's rising edge lies outside every release window
+    # the idle step's 90 mV dip lies outside every release window
     assert figures["release_lowest_v"] == pytest.approx(lowest, abs=1e-4)
-    assert figures["undershoot_mv"] == pytest.approx(90.0, rel=1e-3)
+    assert figures["undershoot_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["idle_undershoot_mv"] == pytest.approx(90.0, rel=1e-3)
 
 
 def test_lowest_output_without_dips_is_the_settled_output(tmp_path, table_writer):
@@ -73,7 +74,7 @@ def test_lowest_output_without_dips_is_the_settled_output(tmp_path, table_writer
 
 
 def test_missing_release_to_no_load_fails(tmp_path, table_writer):
-    write(tmp_path, table_writer, (0.03,) * 4, 0.05, last_level=0.5)
+    write(tmp_path, table_writer, (0.03,) * 4, 0.05, zero_level=0.5)
     with pytest.raises(MeasurementError, match="release to no load"):
         measure_steps(tmp_path, "load")
 
