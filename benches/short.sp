@@ -15,7 +15,10 @@ vprobe vpin vout 0
 * output capacitor in 70 um squares of 7.35 pF, 41 for the specified 300 pF
 .param cout_cells = 41
 xcout  vout 0 cap_cmim w=70u l=70u m={cout_cells}
-iload  vout 0 5m
+
+* 5 mA at 1.2 V. A resistor cannot pull the unpowered output below ground,
+* where a current sink from t = 0 forward-biased its junctions at -0.6 V.
+rload  vout 0 240
 
 * The short is a 1200 um kit NMOS, driven to 3 V through 1 kohm with 10 ns
 * edges, from 6 to 16 us. It holds the output under 0.2 V against the 100 mA

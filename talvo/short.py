@@ -80,8 +80,10 @@ def measure_short(folder):
     applied, removed = short_edges(time, table["v(sdrive)"])
     if value_at(time, table["v(pg)"], applied) < LOGIC_LEVEL:
         raise MeasurementError("pg was not high when the short was applied, so the output never came up")
+    _, before = window(time, vout, time[0], applied)
     _, after = window(time, vout, removed, time[-1])
     return {
+        "wake_lowest_v": float(np.min(before)),
         "short_current_ma": current_in_short(time, table["i(vprobe)"], vout, removed) * 1e3,
         "short_release_peak_v": float(np.max(after)),
         "short_restart_clocks": restart_clocks(time, vout, table["v(clk)"], table["v(pg)"], table["v(ready)"],

@@ -33,10 +33,10 @@ def bump(time, start, height, peak=0.2e-6):
 
 
 def write_short(folder, writer, limit=12.5e-3, ready_rise=34.01e-6, bumps=((26e-6, 0.03),), drive=None,
-                early_ready=None, droop=0.0):
+                early_ready=None, droop=0.0, wake_dip=0.0):
     time = TIME
     shorted = (time > APPLY + EDGE) & (time < REMOVE)
-    vout = np.where(shorted, 0.03, 1.2)
+    vout = np.where(shorted, 0.03, 1.2) - bump(time, 0.5e-6, wake_dip)
     restart = (time >= REMOVE) & (time < PG_RISE)
     vout = np.where(restart, 1.2 * (time - REMOVE) / (PG_RISE - REMOVE), vout)
     for start, height in bumps:
@@ -65,6 +65,12 @@ def test_short_figures(tmp_path, table_writer):
     assert figures["short_release_peak_v"] == pytest.approx(1.23, abs=1e-4)
     # clock edges at 26 to 34 us
     assert figures["short_restart_clocks"] == 9
+
+
+@pytest.mark.parametrize("dip, lowest", [(0.0, 1.2), (1.25, -0.05), (1.8, -0.6)])
+def test_wake_lowest_leaves_out_the_short(tmp_path, table_writer, dip, lowest):
+    write_short(tmp_path, table_writer, wake_dip=dip)
+    assert measure_short(tmp_path)["wake_lowest_v"] == pytest.approx(lowest, abs=1e-4)
 
 
 def test_short_current_scales(tmp_path, table_writer):
