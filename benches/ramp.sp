@@ -25,10 +25,10 @@ xready ready 0 cparasitic c=20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(pg) v(ready) v(vin_src) v(xldo.xpg.q) v(xldo.xpg.qb)
+save v(vout) v(pg) v(ready) v(vin) v(xldo.bgood) v(vin_src) v(xldo.xpg.q) v(xldo.xpg.qb)
 * start from zero, as the input does
 tran 5n 34u uic
-wrdata ramp.txt v(vout) v(pg) v(ready)
+wrdata ramp.txt v(vout) v(pg) v(ready) v(vin) v(xldo.bgood)
 
 * latch state as the kick ends
 let unset = -999

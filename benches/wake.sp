@@ -22,10 +22,10 @@ xready ready 0 cparasitic c=20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(ready)
+save v(vout) v(en) v(ready) i(vsupply)
 * start from zero as VIN ramps up, since the power-down operating point can
 * fail at slow_cold
 tran 5n 20u uic
-wrdata wake.txt v(vout) v(en) v(ready)
+wrdata wake.txt v(vout) v(en) v(ready) i(vsupply)
 .endc
 .end

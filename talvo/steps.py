@@ -54,7 +54,9 @@ def sort_load_edges(time, stimulus):
 
 def idle_figures(time, vout, ready, pg, idle, ready_rise):
     if idle <= ready_rise:
-        raise MeasurementError(f"the idle step at {idle * 1e6:.3f} us came before READY rose at {ready_rise * 1e6:.3f} us")
+        raise MeasurementError(
+            f"the idle step at {idle * 1e6:.3f} us came before READY rose at {ready_rise * 1e6:.3f} us"
+        )
     if value_at(time, pg, idle) < LOGIC_LEVEL or value_at(time, ready, idle) < LOGIC_LEVEL:
         raise MeasurementError("pg and READY must both be high as the idle step starts")
     _, before = window(time, vout, idle - BASELINE_LEAD - IDLE_SPAN, idle - BASELINE_LEAD)

@@ -17,7 +17,7 @@ CLOCK_PERIOD = 1e-6
 
 
 def measure_wake(folder):
-    table = read_table(folder / "wake.txt", ["v(vout)", "v(en)", "v(ready)"])
+    table = read_table(folder / "wake.txt", ["v(vout)", "v(en)", "v(ready)", "i(vsupply)"])
     time, vout = table["scale"], table["v(vout)"]
     edges = edge_starts(time, table["v(en)"], +1)
     if len(edges) != 1:
@@ -28,10 +28,16 @@ def measure_wake(folder):
     if not ready_rises:
         raise MeasurementError("READY never rose after the enable edge")
     _, after = window(time, vout, enable, time[-1])
+
+    # the source's current is negative while it delivers
+    _, drawn = window(time, -table["i(vsupply)"], enable, time[-1])
+    if np.max(drawn) <= 0:
+        raise MeasurementError("no current was drawn from the supply after the enable edge")
     return {
         "settle_us": settling_time(time, vout, enable, time[-1], SETTLE_BAND, FINAL_SPAN) * 1e6,
         "ready_us": (ready_rises[0] - enable) * 1e6,
         "vout_peak_v": float(np.max(after)),
+        "iin_peak_ma": float(np.max(drawn)) * 1e3,
     }
 
 
@@ -41,7 +47,7 @@ def measure_ramp(folder):
     READY reads high where it is above half of VOUT and VOUT is above 0.4 V,
     below which the sequencer's cells do not switch.
     """
-    table = read_table(folder / "ramp.txt", ["v(vout)", "v(pg)", "v(ready)"])
+    table = read_table(folder / "ramp.txt", ["v(vout)", "v(pg)", "v(ready)", "v(vin)", "v(xldo.bgood)"])
     time, vout, ready, pg = table["scale"], table["v(vout)"], table["v(ready)"], table["v(pg)"]
     pg_rises = crossings(time, pg, 0.6, +1)
     if not pg_rises:
@@ -49,7 +55,23 @@ def measure_ramp(folder):
     earliest = pg_rises[0] + (GOOD_CLOCKS - 1) * CLOCK_PERIOD
     high = (ready > 0.5 * vout) & (vout > 0.4)
     early = bool(np.any(high & (time < earliest)))
-    return {"ready_early": float(early), "vout_peak_v": float(np.max(vout))}
+    return {"ready_early": float(early), "vout_peak_v": float(np.max(vout)),
+            "bgood_vin_v": bgood_input(time, table["v(vin)"], table["v(xldo.bgood)"])}
+
+
+def bgood_input(time, vin, bgood):
+    """Input at which bgood rises for the last time, read against half of the input.
+
+    bgood must then stay high to the end of the ramp, so a late fall reads as
+    a failure rather than as an early rise.
+    """
+    margin = bgood - 0.5 * vin
+    if margin[-1] <= 0:
+        raise MeasurementError(f"bgood was low at the end of the ramp, with {vin[-1]:.3f} V of input")
+    rises = crossings(time, margin, 0.0, +1)
+    if not rises:
+        raise MeasurementError("bgood never rose on the ramp")
+    return value_at(time, vin, rises[-1])
 
 
 def measure_brownout(folder):

@@ -133,13 +133,16 @@ def test_steps_fail_on_a_missing_step(tmp_path, table_writer):
         measure_steps(tmp_path, "load")
 
 
-def write_wake(folder, writer, overshoot, ready_at):
+def write_wake(folder, writer, overshoot, ready_at, supply=None):
     time = np.linspace(0, 20e-6, 40001)
     enable = np.interp(time, [0, 1e-6, 1.01e-6, 20e-6], [0, 0, 2.4, 2.4])
     x = np.clip((time - 1e-6) / 3e-6, 0, None)
     vout = 1.2 * (1 - np.exp(-3 * x)) + overshoot * x * np.exp(1 - x) * (x > 0)
+    if supply is None:
+        # 4 mA charging the storage on the power-up ramp, 1.5 mA on the wake ramp
+        supply = -bump(time, 0.1e-6, 4e-3, peak=0.05e-6) - bump(time, 2e-6, 1.5e-3, peak=0.5e-6) - 0.3e-3 * (x > 0)
     writer(folder / "wake.txt", "time", time,
-           {"v(vout)": vout, "v(en)": enable, "v(ready)": logic(time, [ready_at], [1])})
+           {"v(vout)": vout, "v(en)": enable, "v(ready)": logic(time, [ready_at], [1]), "i(vsupply)": supply})
     return time, vout
 
 
@@ -151,6 +154,31 @@ def test_wake_figures(tmp_path, table_writer):
     final = np.mean(vout[time > 19e-6])
     outside = np.nonzero(np.abs(vout - final) > 0.02 * final)[0][-1]
     assert figures["settle_us"] == pytest.approx((time[outside] - 1e-6) * 1e6, abs=0.002)
+    # the storage's power-up charge comes before the enable edge and is left out
+    assert figures["iin_peak_ma"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_wake_input_current_keeps_the_higher_peak(tmp_path, table_writer):
+    time = np.linspace(0, 20e-6, 40001)
+    for first, second in ((2e-3, 5e-3), (5e-3, 2e-3)):
+        write_wake(tmp_path, table_writer, 0.05, 13e-6,
+                   supply=-bump(time, 2e-6, first, peak=0.3e-6) - bump(time, 6e-6, second, peak=0.3e-6))
+        assert measure_wake(tmp_path)["iin_peak_ma"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_wake_input_current_of_the_wrong_sign_fails(tmp_path, table_writer):
+    time = np.linspace(0, 20e-6, 40001)
+    write_wake(tmp_path, table_writer, 0.05, 13e-6, supply=bump(time, 2e-6, 1.5e-3, peak=0.5e-6))
+    with pytest.raises(MeasurementError, match="no current"):
+        measure_wake(tmp_path)
+
+
+def test_wake_without_supply_current_fails(tmp_path, table_writer):
+    write_wake(tmp_path, table_writer, 0.05, 13e-6)
+    path = tmp_path / "wake.txt"
+    path.write_text(path.read_text().replace("i(vsupply)", "i(vsupplx)"))
+    with pytest.raises(MeasurementError, match="i\\(vsupply\\)"):
+        measure_wake(tmp_path)
 
 
 def test_wake_without_ready_fails(tmp_path, table_writer):
@@ -159,16 +187,50 @@ def test_wake_without_ready_fails(tmp_path, table_writer):
         measure_wake(tmp_path)
 
 
-@pytest.mark.parametrize("ready_at, early", [(12e-6, 0.0), (5e-6, 1.0)])
-def test_ramp_flags_an_early_ready(tmp_path, table_writer, ready_at, early):
+def write_ramp(folder, writer, ready_at=12e-6, bgood_rises=(3e-6,), bgood_falls=()):
     time = np.linspace(0, 30e-6, 30001)
+    vin = np.clip(time / 20e-6, 0, 1) * 2.4
     vout = np.clip((time - 2e-6) / 3e-6, 0, 1) * 1.2
     pg = logic(time, [4e-6], [1])
-    table_writer(tmp_path / "ramp.txt", "time", time,
-                 {"v(vout)": vout, "v(pg)": pg, "v(ready)": logic(time, [ready_at], [1]) * vout / 1.2})
+    bgood = logic(time, bgood_rises, list(bgood_falls) + [1]) / 1.2 * vin
+    writer(folder / "ramp.txt", "time", time,
+           {"v(vout)": vout, "v(pg)": pg, "v(ready)": logic(time, [ready_at], [1]) * vout / 1.2, "v(vin)": vin,
+            "v(xldo.bgood)": bgood})
+
+
+@pytest.mark.parametrize("ready_at, early", [(12e-6, 0.0), (5e-6, 1.0)])
+def test_ramp_flags_an_early_ready(tmp_path, table_writer, ready_at, early):
+    write_ramp(tmp_path, table_writer, ready_at)
     figures = measure_ramp(tmp_path)
     assert figures["ready_early"] == early
     assert figures["vout_peak_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("rise, expected", [(11e-6, 1.32), (14.5e-6, 1.74)])
+def test_ramp_reads_the_input_at_the_bgood_rise(tmp_path, table_writer, rise, expected):
+    write_ramp(tmp_path, table_writer, bgood_rises=(rise,))
+    assert measure_ramp(tmp_path)["bgood_vin_v"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_ramp_reads_the_last_bgood_rise(tmp_path, table_writer):
+    # high for a while at 0.6 V of input, low again, then up for good at 1.56 V
+    write_ramp(tmp_path, table_writer, bgood_rises=(5e-6, 13e-6), bgood_falls=(6e-6,))
+    assert measure_ramp(tmp_path)["bgood_vin_v"] == pytest.approx(1.56, abs=2e-3)
+
+
+@pytest.mark.parametrize("rises, falls, message", [((), (), "low at the end"), ((5e-6,), (25e-6,), "low at the end")])
+def test_ramp_without_a_lasting_bgood_fails(tmp_path, table_writer, rises, falls, message):
+    write_ramp(tmp_path, table_writer, bgood_rises=rises, bgood_falls=falls)
+    with pytest.raises(MeasurementError, match=message):
+        measure_ramp(tmp_path)
+
+
+def test_ramp_without_bgood_fails(tmp_path, table_writer):
+    write_ramp(tmp_path, table_writer)
+    path = tmp_path / "ramp.txt"
+    path.write_text(path.read_text().replace("v(xldo.bgood)", "v(bgood)"))
+    with pytest.raises(MeasurementError, match="xldo.bgood"):
+        measure_ramp(tmp_path)
 
 
 def test_stability_reads_both_loads(tmp_path, table_writer):
