@@ -39,12 +39,15 @@ rload vout 0 1T
 
 * The operating point comes from ngspice's pseudo-transient homotopy at
 * slow_cold, as in the stability bench, so each point is held for 3 us in a
-* transient first and must not move.
+* transient first and must not move. The fallback can also end with the bias
+* or the loop off, so each point prints bgood as a share of the input and
+* VOUT for the awake rows. The sweep solves its own point, so the pass
+* device's gm after it must be within 1% of its value after the transient.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(gate)
+save v(vin) v(vout) v(gate) v(bgood)
 let unset = -999
 
 foreach load 0ma 5ma
@@ -55,12 +58,28 @@ foreach load 0ma 5ma
   tran 10n 3u
   let last = length(v(vout)) - 1
   let drift = 1e3 * max(abs(v(vout)[last] - v(vout)[0]), abs(v(gate)[last] - v(gate)[0]))
+  echo "op_drift_{$load}_mv = $&drift"
   if drift > 0.1
     echo "psr: the $load operating point moves by $&drift mV"
     quit 1
   end
 
+  * the transient's first point is the operating point
+  let share = v(bgood)[0] / v(vin)[0]
+  let level = v(vout)[0]
+  let gm = @n.xpass.xmp.nsg13_hv_pmos[gm]
+  set bgood_$load = $&share
+  set vout_$load = $&level
+  set gm_point = $&gm
+  echo "bgood_{$load}_share = $&share"
+  echo "vout_{$load}_v = $&level"
+
   ac dec 20 100 10meg
+  let moved = abs(@n.xpass.xmp.nsg13_hv_pmos[gm] / $gm_point - 1)
+  if moved > 1e-2
+    echo "psr: the $load sweep ran from another operating point"
+    quit 1
+  end
   wrdata psr_{$load}.txt v(vin) v(vout)
   let rejection = -db(v(vout) / v(vin))
   let follow = mag(v(vin) - v(gate)) / mag(v(vin))
@@ -105,6 +124,10 @@ echo "psr_1khz_db = $&r1k"
 echo "psr_100khz_db = $&r100k"
 echo "psr_1mhz_db = $&r1m"
 echo "psr_worst_db = $&rworst"
+let share = min($bgood_0ma, $bgood_5ma)
+let error = 1e3 * max(abs($vout_0ma - 1.2), abs($vout_5ma - 1.2))
+echo "bgood_share = $&share"
+echo "op_vout_error_mv = $&error"
 .endc
 
 .end

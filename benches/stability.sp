@@ -53,6 +53,12 @@ rload vout 0 1T
 * from which VOUT or the gate moves by more than 0.1 mV stops the deck. On
 * the first circuit at slow_cold the points equalled the settled loads of
 * the regulation bench within 0.01 mV.
+*
+* The fallback can also end in a point where the bias or the loop is off,
+* so each point prints bgood as a share of the input and VOUT, which rows
+* hold to an awake regulator. Every ac analysis solves its own operating
+* point, so the pass device's gm is read again after each sweep and must be
+* within 1% of the printed point's.
 .control
 set num_threads=1
 set wr_singlescale
@@ -66,7 +72,12 @@ let cg0 = @n.xpass.xmp.nsg13_hv_pmos[cgg] * 1e12
 let vo0 = v(vout)
 let vg0 = v(vin) - v(x)
 let iin0 = -i(vsupply) * 1e6
+let bg0 = v(bgood) / v(vin)
+set gm_0ma = "$&gm0"
+set bgood_0ma = "$&bg0"
+set vout_0ma = "$&vo0"
 echo "pass_gm_ms = $&gm0"
+echo "bgood_0ma_share = $&bg0"
 echo "pass_cgate_pf = $&cg0"
 echo "pass_vsg_0ma_v = $&vg0"
 echo "vout_0ma_v = $&vo0"
@@ -87,13 +98,24 @@ alter @vt[acmag] = 0
 alter @it[acmag] = 1
 ac dec 40 10 1G
 wrdata loop_0ma_i.txt i(vt)
+let moved = abs(@n.xpass.xmp.nsg13_hv_pmos[gm] * 1e3 / $gm_0ma - 1)
+if moved > 1e-2
+  echo "stability: the 0ma sweep ran from another operating point"
+  quit 1
+end
 
 * 5 mA
 alter rload = 240
 op
 let vo5 = v(vout)
 let vg5 = v(vin) - v(x)
+let gm5 = @n.xpass.xmp.nsg13_hv_pmos[gm] * 1e3
+let bg5 = v(bgood) / v(vin)
+set gm_5ma = "$&gm5"
+set bgood_5ma = "$&bg5"
+set vout_5ma = "$&vo5"
 echo "pass_vsg_5ma_v = $&vg5"
+echo "bgood_5ma_share = $&bg5"
 echo "vout_5ma_v = $&vo5"
 tran 10n 3u
 let last = length(v(vout)) - 1
@@ -111,6 +133,17 @@ alter @vt[acmag] = 0
 alter @it[acmag] = 1
 ac dec 40 10 1G
 wrdata loop_5ma_i.txt i(vt)
+let moved = abs(@n.xpass.xmp.nsg13_hv_pmos[gm] * 1e3 / $gm_5ma - 1)
+if moved > 1e-2
+  echo "stability: the 5ma sweep ran from another operating point"
+  quit 1
+end
+
+* the worse of the two loads, for the awake rows
+let share = min($bgood_0ma, $bgood_5ma)
+let error = 1e3 * max(abs($vout_0ma - 1.2), abs($vout_5ma - 1.2))
+echo "bgood_share = $&share"
+echo "op_vout_error_mv = $&error"
 
 .endc
 
