@@ -49,7 +49,7 @@ def step_window(table, start, stop):
 
 def plot_loadstep(folder, path):
     table = read_table(folder / "steps.txt", ["v(vout)", "v(stim)", "v(ready)"])
-    table = step_window(table, 14.5e-6, 19.5e-6)
+    table = step_window(table, 23.0e-6, 28.0e-6)
     time = table["scale"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=[3, 1])
     top.plot(time, table["v(vout)"], color="tab:blue")
