@@ -80,15 +80,26 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
     parameter real cg1    = 0.4e-12 from [0:inf);
     parameter real cgd    = 0 from [0:inf);
 
-    // divider, quiescent current and enable
+    // Load-adaptive bias: the share of the fitted amplifier currents that a
+    // replica of the pass device sets, from a floor with the pass device off
+    // to one at the fit's own pass current ibfit, with a knee near ibknee
+    parameter real bfloor = 1 from (0:inf);
+    parameter real ibknee = 1e-3 from (0:inf);
+    parameter real bsharp = 2 from (0:inf);
+    parameter real ibfit  = 5e-3 from (0:inf);
+    parameter real vsdrep = 0.6 from (0:inf);
+
+    // divider, quiescent current and its adaptive part, and enable
     parameter real rtop   = 4e3 from (0:inf);
     parameter real rbot   = 4e3 from (0:inf);
     parameter real iq     = 80e-6 from [0:inf);
+    parameter real iqa    = 0;
     parameter real ven    = 0.6;
     parameter real vens   = 0.05 from (0:inf);
     parameter real goff   = 1e-3 from (0:inf);
 
-    real on, vin_dev, gate_dev, bias_drive, pair, cascode1, cascode2, vsg, vsd, drive, ids, x, charge;
+    real on, vin_dev, gate_dev, bias_drive, pair, cascode1, cascode2, vsg, vsd, ids, x, charge;
+    real replica, share, tail, gm_pair, cas, gm_cas, gm_gate, load, fold_g, drain_g;
 
     analog function real softplus;
         input x;
@@ -96,14 +107,51 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         softplus = (x > 30) ? x : ln(1 + exp(x));
     endfunction
 
+    // pass-device law, shared by the pass device and its replica
+    analog function real pass_law;
+        input vsg, vsd;
+        real vsg, vsd, drive;
+        begin
+            drive    = slope * softplus((vsg - vth + dibl * vsd) / slope);
+            pass_law = kp * pow(drive, alpha) * (1 + lambda * vsd) * tanh(vsd / (vdmin + kdsat * drive));
+        end
+    endfunction
+
+    // adaptive share at a replica current, 1 at the fit's own current
+    analog function real bias_share;
+        input current;
+        real current, ratio, knee, fit;
+        begin
+            ratio      = max(current, 0) / ibknee;
+            knee       = ratio / pow(1 + pow(ratio, bsharp), 1 / bsharp);
+            fit        = (ibfit / ibknee) / pow(1 + pow(ibfit / ibknee, bsharp), 1 / bsharp);
+            bias_share = (bfloor + (1 - bfloor) * knee) / (bfloor + (1 - bfloor) * fit);
+        end
+    endfunction
+
     analog begin
         on       = 0.5 * (1 + tanh((V(en, gnd) - ven) / vens));
         vin_dev  = V(vin, gnd) - vin0;
         gate_dev = V(gate, gnd) - vgate0;
 
+        // Adaptive bias. The replica sits on the amplifier's own output at a
+        // fixed VSD, and every current of the amplifier, with the
+        // transconductances and output conductances that follow it, scales
+        // by its share.
+        replica = pass_law(V(vin, gate), vsdrep);
+        share   = bias_share(replica);
+        tail    = share * itail;
+        gm_pair = share * gm1;
+        cas     = share * icas;
+        gm_cas  = share * gmc;
+        gm_gate = share * gmn;
+        load    = share * gload;
+        fold_g  = share * gf;
+        drain_g = share * gcd;
+
         // Input pair. fb up takes current from f1 and gives it to f2, each
         // side limited to half the tail.
-        pair = itail * tanh(gm1 * V(fb, vref) / itail);
+        pair = tail * tanh(gm_pair * V(fb, vref) / tail);
         I(f2, gnd) <+ -on * pair;
         I(f1, gnd) <+ on * pair;
 
@@ -112,10 +160,10 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         // their bias current: the slew limit of the gate. gmc, seen from
         // the source, includes the body effect, so the gate bias ncasl acts
         // through the smaller gmn. gf is the sink's own conductance.
-        cascode1 = icas * tanh((gmc * V(f1, gnd) - gmn * V(ncasl, gnd)) / icas);
-        cascode2 = icas * tanh((gmc * V(f2, gnd) - gmn * V(ncasl, gnd)) / icas);
-        I(f1, gnd) <+ on * cascode1 + gf * V(f1, gnd);
-        I(f2, gnd) <+ on * cascode2 + gf * V(f2, gnd);
+        cascode1 = cas * tanh((gm_cas * V(f1, gnd) - gm_gate * V(ncasl, gnd)) / cas);
+        cascode2 = cas * tanh((gm_cas * V(f2, gnd) - gm_gate * V(ncasl, gnd)) / cas);
+        I(f1, gnd) <+ on * cascode1 + fold_g * V(f1, gnd);
+        I(f2, gnd) <+ on * cascode2 + fold_g * V(f2, gnd);
 
         // folding nodes' own capacitance
         I(f1, gnd) <+ ddt(cf * V(f1, gnd));
@@ -127,8 +175,8 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         I(vin, ncasl) <+ ddt(cnv * V(vin, ncasl));
 
         // cascode drain conductance and capacitance
-        I(mirror, f1) <+ gcd * V(mirror, f1) + ddt(ccd * V(mirror, f1));
-        I(gate, f2)   <+ gcd * (gate_dev - V(f2, gnd)) + ddt(ccd * V(gate, f2));
+        I(mirror, f1) <+ drain_g * V(mirror, f1) + ddt(ccd * V(mirror, f1));
+        I(gate, f2)   <+ drain_g * (gate_dev - V(f2, gnd)) + ddt(ccd * V(gate, f2));
 
         // Cc from VOUT into f2, and the feed-forward from VIN
         I(vout, f2) <+ ddt(cc * V(vout, f2));
@@ -136,15 +184,15 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
 
         // PMOS mirror from VIN. Its output into the gate follows VIN: the
         // supply path of the gate.
-        I(mirror, gnd) <+ -on * gload * (vin_dev - V(mirror, gnd)) - on * cascode1;
+        I(mirror, gnd) <+ -on * load * (vin_dev - V(mirror, gnd)) - on * cascode1;
         I(vin, mirror) <+ ddt(cm * V(vin, mirror));
         I(mirror, gnd) <+ ddt(cmg * V(mirror, gnd));
-        I(gate, gnd)   <+ -on * gload * (vin_dev - V(mirror, gnd)) - on * cascode2;
+        I(gate, gnd)   <+ -on * load * (vin_dev - V(mirror, gnd)) - on * cascode2;
 
         // Gate node: output conductance, own capacitances. The load's
         // current also moves with VIN through its cascode bias, by gvi of
         // either sign.
-        I(gate, gnd)  <+ ggg * gate_dev - on * gvi * vin_dev;
+        I(gate, gnd)  <+ ggg * gate_dev - on * share * gvi * vin_dev;
         I(vin, gate)  <+ ddt(cgv * V(vin, gate));
         I(gate, gnd)  <+ ddt(cgg * V(gate, gnd));
         I(vout, gate) <+ ddt(cgo * V(vout, gate));
@@ -157,8 +205,7 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         // gate charge to VIN switches in with the channel.
         vsg   = V(vin, pgate);
         vsd   = V(vin, vout);
-        drive = slope * softplus((vsg - vth + dibl * vsd) / slope);
-        ids   = kp * pow(drive, alpha) * (1 + lambda * vsd) * tanh(vsd / (vdmin + kdsat * drive));
+        ids   = pass_law(vsg, vsd);
         I(vin, vout) <+ ids;
         x      = (vsg - vth) / slope;
         charge = cg0 * vsg + cg1 * slope * softplus(x);
@@ -183,14 +230,14 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         I(ncasl, gnd)    <+ -gnp * bias_drive;
         I(gate, ncasl)   <+ ddt(cgn * V(gate, ncasl));
         I(mirror, ncasl) <+ ddt(cmn * V(mirror, ncasl));
-        I(f1, gnd) <+ on * (gsink * V(sinkb, gnd) - gtail * bias_drive);
-        I(f2, gnd) <+ on * (gsink * V(sinkb, gnd) - gtail * bias_drive);
+        I(f1, gnd) <+ on * share * (gsink * V(sinkb, gnd) - gtail * bias_drive);
+        I(f2, gnd) <+ on * share * (gsink * V(sinkb, gnd) - gtail * bias_drive);
 
         // rppd divider
         I(vout, fb) <+ V(vout, fb) / rtop;
         I(fb, gnd)  <+ V(fb, gnd) / rbot;
 
         // quiescent current of the bias, amplifier and comparators
-        I(vin, gnd) <+ on * iq;
+        I(vin, gnd) <+ on * (iq + iqa * (share - 1));
     end
 endmodule

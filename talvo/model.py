@@ -7,9 +7,9 @@ import numpy as np
 from talvo.waveform import MeasurementError
 
 # Pass-device fit region, where the model must stay within 2%: the
-# regulator's loads at 1.8 V input plus the divider's 150 uA, and the
+# regulator's loads at 1.8 V input plus the divider's 44 uA, and the
 # source-drain voltages of a 1.20 V output and its dips.
-FIT_MIN_CURRENT = 0.1e-3  # A
+FIT_MIN_CURRENT = 30e-6   # A
 FIT_MAX_CURRENT = 6e-3    # A
 FIT_MIN_VSD = 0.5         # V
 FIT_MAX_VSD = 0.95        # V
@@ -143,6 +143,94 @@ def fit_pass(vsg, vsd, current):
                 best = (x, cost)
     params = {name: float(value) for name, value in unpack(best[0]).items()}
     return params, float(np.max(np.abs(current_error(best[0]))))
+
+
+def pass_gate_source(params, current, vsd, lowest=0.0, highest=2.0):
+    """VSG at which the pass-device law carries the given current, by bisection."""
+    if not pass_current(params, lowest, vsd) < current < pass_current(params, highest, vsd):
+        raise MeasurementError(f"pass law: {current:.3g} A lies outside VSG {lowest} to {highest} V")
+    for _ in range(60):
+        middle = 0.5 * (lowest + highest)
+        if pass_current(params, middle, vsd) < current:
+            lowest = middle
+        else:
+            highest = middle
+    return 0.5 * (lowest + highest)
+
+
+# ------------------------------------------------------------------------------
+# Load-adaptive bias
+# ------------------------------------------------------------------------------
+
+BIAS_NAMES = ("bfloor", "ibknee", "bsharp")
+
+
+def _knee(ratio, sharpness):
+    ratio = np.maximum(np.asarray(ratio, dtype=float), 0.0)
+    return ratio / (1.0 + ratio**sharpness) ** (1.0 / sharpness)
+
+
+def bias_share(params, current):
+    """The amplifier's bias at a replica current as a share of its value at ibfit; the model's own law."""
+    floor, knee, sharpness, fit = (params[name] for name in BIAS_NAMES + ("ibfit",))
+    def level(value):
+        return floor + (1.0 - floor) * _knee(np.asarray(value, dtype=float) / knee, sharpness)
+    return level(current) / level(fit)
+
+
+def fit_bias_law(current, swing, fit_current):
+    """Fit the adaptive bias to the amplifier's output swing over the pass current; returns (params, worst error).
+
+    The swing is read with the gate and the output held, so it follows the
+    tail at each held gate. The law is a floor plus a share that rises in
+    proportion to the current and saturates at a knee of fitted sharpness,
+    normalised at fit_current, the pass current of the model's fit point.
+    """
+    current, swing = (np.asarray(values, dtype=float) for values in (current, swing))
+    if current.size != swing.size or current.size < 5:
+        raise MeasurementError("bias law: fewer than five points, or unequal vectors")
+    if np.any(current <= 0) or np.any(swing <= 0):
+        raise MeasurementError("bias law: a current or a swing is not positive")
+    if not current.min() < fit_current < current.max():
+        raise MeasurementError(f"bias law: the fit point {fit_current:.3g} A lies outside the sweep")
+
+    # floor as a logistic share, knee and sharpness in the log domain
+    def unpack(x):
+        return {"bfloor": 1.0 / (1.0 + np.exp(-x[0])), "ibknee": np.exp(x[1]), "bsharp": np.exp(x[2]),
+                "ibfit": fit_current}
+
+    def residual(x):
+        params = unpack(x)
+        return np.exp(x[3]) * bias_share(params, current) / swing - 1.0
+
+    best = None
+    with np.errstate(over="ignore", invalid="ignore"):
+        for floor in (-3.0, -1.0, 1.0, 4.0):
+            for knee in (0.2e-3, 1e-3, 3e-3):
+                start = [floor, np.log(knee), np.log(2.0), np.log(float(np.interp(fit_current, current, swing)))]
+                x = _levenberg_marquardt(residual, start)
+                cost = float(np.sum(residual(x) ** 2))
+                if np.isfinite(cost) and (best is None or cost < best[1]):
+                    best = (x, cost)
+    if best is None:
+        raise MeasurementError("bias law: no fit converged")
+    params = {name: float(value) for name, value in unpack(best[0]).items()}
+    return params, float(np.max(np.abs(residual(best[0]))))
+
+
+def quiescent_law(params, currents, quiescent):
+    """Quiescent current at the fit point and its adaptive part, from two loads' pass currents.
+
+    Returns iq, the input current less load and divider at a bias share of
+    1, and iqa, its change per unit of share. Where the two shares hardly
+    differ the bias is fixed, and iqa is zero.
+    """
+    (low, high), (iq_low, iq_high) = currents, quiescent
+    share_low, share_high = (float(bias_share(params, value)) for value in (low, high))
+    if abs(share_high - share_low) < 0.02:
+        return {"iq": float(iq_high), "iqa": 0.0}
+    adaptive = (iq_high - iq_low) / (share_high - share_low)
+    return {"iq": float(iq_high + adaptive * (1.0 - share_high)), "iqa": float(adaptive)}
 
 
 # ------------------------------------------------------------------------------

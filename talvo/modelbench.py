@@ -30,6 +30,11 @@ DRAIN_VOLTAGES = (1.3, 1.25, 1.21, 1.2, 1.19, 1.1, 1.0, 0.9)
 DIVIDER_DRAIN_V = 1.2      # V, the sweep that gives the divider
 BOLTZMANN_OVER_Q = 8.617e-5
 REJECTION_HZ = 1e6
+# pass currents at which the adaptive bias is read, from below the divider's
+# current to above the full load
+BIAS_CURRENTS = (10e-6, 25e-6, 45e-6, 80e-6, 150e-6, 250e-6, 400e-6, 600e-6, 1e-3, 1.6e-3, 2.5e-3, 4e-3, 5.5e-3)
+OUTPUT_V = 1.2               # V, the held output of the bias-law runs
+REPLICA_VSD = INPUT_V - OUTPUT_V
 
 AMP_VECTORS = ["v(vin)", "v(vcc)", "v(fb)", "v(x)", "v(y)", "i(vt)", "i(vhold)", "v(xea.f1)", "v(xea.f2)",
                "v(xea.mirror)", "v(xea.ncasl)", "v(pbias)", "v(xea.sinkb)"]
@@ -128,6 +133,33 @@ def pass_sweeps():
                   "dc vgate 0.6 1.45 0.01",
                   f"wrdata pass_{index}.txt i(vsupply) i(vdrain) v(fb)"]
     return "\n".join(lines)
+
+
+def law_gates(pass_params):
+    """Held gate voltages of the bias-law runs, one for each of BIAS_CURRENTS through the fitted pass device."""
+    return [INPUT_V - model.pass_gate_source(pass_params, current, REPLICA_VSD) for current in BIAS_CURRENTS]
+
+
+def law_sweeps(gates):
+    lines = []
+    for index, gate in enumerate(gates):
+        lines += [f"alter vhold dc = {gate:.6f}",
+                  "dc vrefsrc 0.3 0.9 0.02",
+                  f"wrdata amp_law_{index}.txt i(vhold)"]
+    return "\n".join(lines)
+
+
+def fit_bias(folder, pass_params, gates, fit_gate):
+    """The amplifier's adaptive bias over the pass current, from its held-gate swings; returns (params, worst error)."""
+    currents, swings = [], []
+    for index, gate in enumerate(gates):
+        table = read_table(folder / f"amp_law_{index}.txt", ["i(vhold)"])
+        currents.append(float(model.pass_current(pass_params, INPUT_V - gate, REPLICA_VSD)))
+        swings.append(float(np.max(table["i(vhold)"]) - np.min(table["i(vhold)"])))
+    fit_current = float(model.pass_current(pass_params, INPUT_V - fit_gate, REPLICA_VSD))
+    params, error = model.fit_bias_law(currents, swings, fit_current)
+    params["vsdrep"] = REPLICA_VSD
+    return params, error
 
 
 def fit_pass_device(folder):
@@ -245,18 +277,24 @@ def fit_amplifier_block(folder, output, pass_params, temperature):
     return params, residual
 
 
-def quiescent_current(folder, divider):
+def quiescent_current(folder, params):
+    """Quiescent current at no load and at the preload, from the transistor step's plateaus, as the model's law."""
     table = read_table(folder / "step_transistor.txt", ["v(vout)", "v(stim)", "i(vsupply)"])
     time = table["scale"]
-    settled = (time > 16e-6) & (time < 19.8e-6)
-    if np.count_nonzero(settled) < 10:
-        raise MeasurementError("transistor step: too few points before the step")
-    supply = -float(np.mean(table["i(vsupply)"][settled]))
-    vout = float(np.mean(table["v(vout)"][settled]))
-    current = supply - PRELOAD - vout / divider
-    if current <= 0:
-        raise MeasurementError(f"quiescent current is not positive ({current:.3g} A)")
-    return current
+    divider = params["rtop"] + params["rbot"]
+    currents, quiescent = [], []
+    for load, start, end in ((0.0, 7e-6, 9.9e-6), (PRELOAD, 16e-6, 19.8e-6)):
+        settled = (time > start) & (time < end)
+        if np.count_nonzero(settled) < 10:
+            raise MeasurementError(f"transistor step: too few points from {start * 1e6:g} to {end * 1e6:g} us")
+        supply = -float(np.mean(table["i(vsupply)"][settled]))
+        vout = float(np.mean(table["v(vout)"][settled]))
+        current = supply - load - vout / divider
+        if current <= 0:
+            raise MeasurementError(f"quiescent current is not positive ({current:.3g} A at {load * 1e3:g} mA)")
+        currents.append(load + vout / divider)
+        quiescent.append(current)
+    return model.quiescent_law(params, currents, quiescent)
 
 
 # ------------------------------------------------------------------------------
@@ -298,6 +336,8 @@ def fit(folder, header, netlist, temperature):
     fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "SWEEPS": pass_sweeps()}
     simulate(folder, render(folder, "pass.sp", fields, "pass_sweep.sp"))
     pass_params, pass_error = fit_pass_device(folder)
+    gates = law_gates(pass_params)
+    fields["LAW"] = law_sweeps(gates)
 
     render(folder, "amp_circuit.sp", fields)
     simulate(folder, render(folder, "amp_op.sp", fields))
@@ -305,11 +345,12 @@ def fit(folder, header, netlist, temperature):
     output = simulate(folder, render(folder, "amp.sp", fields))
     check_regulation(output)
     amp_params, residual = fit_amplifier_block(folder, output, pass_params, temperature)
+    bias_params, bias_error = fit_bias(folder, pass_params, gates, amp_params["vgate0"])
 
     simulate(folder, render(folder, "step_transistor.sp", fields))
-    params = {**pass_params, **amp_params}
-    params["iq"] = quiescent_current(folder, params["rtop"] + params["rbot"])
-    return params, pass_error, residual
+    params = {**pass_params, **amp_params, **bias_params}
+    params.update(quiescent_current(folder, params))
+    return params, pass_error, residual, bias_error
 
 
 def transistor_loop(folder, suffix=""):
@@ -342,7 +383,7 @@ def gate_node_capacitance(folder, header, params):
 
 
 def measure(folder, header, netlist, temperature):
-    params, pass_error, residual = fit(folder, header, netlist, temperature)
+    params, pass_error, residual, bias_error = fit(folder, header, netlist, temperature)
 
     # Gate capacitance with the loop broken. It is read with VIN still and
     # is put to gnd, which the NMOS cascode's drain junction and the wiring
@@ -373,6 +414,8 @@ def measure(folder, header, netlist, temperature):
         "psr_transistor_1mhz_db": transistor_psr,
         "psr_difference_db": abs(model_psr - transistor_psr),
         "pass_fit_error_pct": 100 * pass_error,
+        "bias_fit_error_pct": 100 * bias_error,
+        "bias_share_0ma": float(model.bias_share(params, OUTPUT_V / (params["rtop"] + params["rbot"]))),
         "gate_shortfall_ff": 1e15 * shortfall,
         "amp_fit_residual": residual,
         "pm_0ma_deg": loop_margin(folder, "loop_0ma"),

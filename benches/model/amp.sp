@@ -80,6 +80,13 @@ alter rohold = 1T
 dc vrefsrc 0.3 0.9 0.02
 wrdata amp_slew.txt i(vhold)
 
+* Adaptive bias. With the output held as well, fb stays at its level
+* whatever the held gate passes, and the output current's swing over the
+* reference at each held gate follows the tail that the replica sets there.
+alter rohold = 1m
+@LAW@
+alter rohold = 1T
+
 * no load: rejection, loop and pass gate at the light end of the load range
 alter rhold = 1T
 alter rload = 1T

@@ -15,7 +15,8 @@ xdrive  vin_src en_src vin en vref clk 0 talvo_drive
 nldo  vin 0 vout en vref gate gate talvo_model
 xcout vout 0 cap_cmim w=70u l=70u m=41
 
-vstim stim 0 pwl(0 0.5 20u 0.5 20.1u 5)
+* the transistor deck's load
+vstim stim 0 pwl(0 0 10u 0 10.5u 0.5 20u 0.5 20.1u 5)
 gload vout 0 stim 0 1m
 
 .control

@@ -18,8 +18,10 @@ xcout vout 0 cap_cmim w=70u l=70u m=41
 xpgl  pg 0 cparasitic c=20f
 xrstl rst_n 0 cparasitic c=20f
 
-* load of 1 mA per volt of stim
-vstim stim 0 pwl(0 0.5 20u 0.5 20.1u 5)
+* Load of 1 mA per volt of stim. It stays off until the output is up, since
+* a sink from t = 0 would pull VOUT below ground before the wake, and the
+* no-load plateau gives the quiescent current at the amplifier's floor.
+vstim stim 0 pwl(0 0 10u 0 10.5u 0.5 20u 0.5 20.1u 5)
 gload vout 0 stim 0 1m
 
 .control
