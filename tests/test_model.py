@@ -56,6 +56,57 @@ def test_gate_capacitance_through_two_points():
         model.fit_gate_capacitance(KNOWN_PASS, vsg, [0.8e-12, -0.9e-12])
 
 
+KNOWN_BIAS = {"bfloor": 0.12, "ibknee": 0.4e-3, "bsharp": 3.0, "ibfit": 5e-3}
+BIAS_CURRENTS = np.array([10e-6, 25e-6, 45e-6, 80e-6, 150e-6, 250e-6, 400e-6, 600e-6, 1e-3, 2.5e-3, 5.5e-3])
+
+
+def test_bias_law_fit_returns_the_known_law():
+    swing = 27e-6 * model.bias_share(KNOWN_BIAS, BIAS_CURRENTS)
+    params, worst = model.fit_bias_law(BIAS_CURRENTS, swing, KNOWN_BIAS["ibfit"])
+    assert worst < 1e-3
+    for name in ("bfloor", "ibknee", "bsharp"):
+        assert params[name] == pytest.approx(KNOWN_BIAS[name], rel=0.02)
+    assert model.bias_share(params, KNOWN_BIAS["ibfit"]) == pytest.approx(1.0)
+
+
+def test_bias_law_fit_sees_a_doubled_floor():
+    doubled = {**KNOWN_BIAS, "bfloor": 2 * KNOWN_BIAS["bfloor"]}
+    params, _ = model.fit_bias_law(BIAS_CURRENTS, model.bias_share(doubled, BIAS_CURRENTS), doubled["ibfit"])
+    assert params["bfloor"] == pytest.approx(doubled["bfloor"], rel=0.02)
+    ratio = model.bias_share(params, 1e-9) / model.bias_share(KNOWN_BIAS, 1e-9)
+    assert ratio == pytest.approx(2.0, rel=0.05)
+
+
+def test_bias_law_fit_refuses_bad_sweeps():
+    swing = model.bias_share(KNOWN_BIAS, BIAS_CURRENTS)
+    with pytest.raises(MeasurementError):
+        model.fit_bias_law(BIAS_CURRENTS[:3], swing[:3], 5e-3)
+    with pytest.raises(MeasurementError):
+        model.fit_bias_law(BIAS_CURRENTS, -swing, 5e-3)
+    with pytest.raises(MeasurementError):
+        model.fit_bias_law(BIAS_CURRENTS, swing, 10e-3)
+
+
+def test_quiescent_law_through_two_loads():
+    low, high = 45e-6, 545e-6
+    share_low, share_high = (float(model.bias_share(KNOWN_BIAS, value)) for value in (low, high))
+    law = {"iq": 120e-6, "iqa": 40e-6}
+    quiescent = [law["iq"] + law["iqa"] * (share - 1.0) for share in (share_low, share_high)]
+    fitted = model.quiescent_law(KNOWN_BIAS, (low, high), quiescent)
+    assert fitted["iq"] == pytest.approx(law["iq"], rel=1e-6)
+    assert fitted["iqa"] == pytest.approx(law["iqa"], rel=1e-6)
+    fixed = model.quiescent_law({**KNOWN_BIAS, "bfloor": 1.0}, (low, high), [100e-6, 101e-6])
+    assert fixed == {"iq": 101e-6, "iqa": 0.0}
+
+
+def test_gate_source_inverts_the_pass_law():
+    for current in (45e-6, 5e-3):
+        vsg = model.pass_gate_source(KNOWN_PASS, current, 0.6)
+        assert model.pass_current(KNOWN_PASS, vsg, 0.6) == pytest.approx(current, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model.pass_gate_source(KNOWN_PASS, 10.0, 0.6)
+
+
 def test_pass_fit_needs_points_in_its_region():
     with pytest.raises(MeasurementError):
         model.fit_pass([0.3, 0.4], [0.6, 0.6], [1e-9, 2e-9])
