@@ -431,52 +431,56 @@ gds write talvo_bias
 # fingers or rppd segments in series), then its nets in the schematic's
 # order. A MIM's first net is its top plate.
 set ea_devices {
-    xmt   pmos  6.4   2     1   {tail   pbias  vin    vin}
-    xm1   pmos  40    2     4   {f1     fb     tail   tail}
-    xm2   pmos  40    2     4   {f2     vref   tail   tail}
-    xmsb  pmos  4     2     1   {sinkb  pbias  vin    vin}
-    xmsd  nmos  16    4     2   {sinkb  sinkb  sd     gnd}
-    xrsd  rppd  1     169   8   {sd     gnd}
-    xmn1  nmos  80    4     8   {f1     sinkb  s1     gnd}
-    xmn2  nmos  80    4     8   {f2     sinkb  s2     gnd}
-    xrs1  rppd  4     135   6   {s1     gnd}
-    xrs2  rppd  4     135   6   {s2     gnd}
-    xmc1  nmos  160   0.5   16  {mirror ncasl  f1     gnd}
-    xmc2  nmos  160   0.5   16  {gate   ncasl  f2     gnd}
-    xrl1  rppd  4     82    4   {vin    l1}
-    xrl2  rppd  4     82    4   {vin    l2}
-    xml1  pmos  120   1     12  {a1     mirror l1     vin}
-    xml2  pmos  120   1     12  {a2     mirror l2     vin}
-    xmk1  pmos  80    0.5   8   {mirror pcasl  a1     vin}
-    xmk2  pmos  80    0.5   8   {gate   pcasl  a2     vin}
-    xrbp  rppd  0.5   92    4   {vin    pk}
-    xmbp  pmos  18    0.5   2   {pcasl  pcasl  pk     vin}
-    xmbn  nmos  2     2     1   {pcasl  nbias  gnd    gnd}
-    xmbq  pmos  4     2     1   {ncasl  pbias  vin    vin}
-    xmbd  nmos  36    0.5   4   {ncasl  ncasl  nk     gnd}
-    xrbn  rppd  0.5   173   8   {nk     gnd}
-    xcbn  cmim  51.6  51.6  1   {ncasl  gnd}
-    xcbp  cmim  25.8  25.8  1   {pcasl  vin}
-    xcpb  cmim  25.8  25.8  1   {pbias  vin}
-    xcc   cmim  49.0  49.0  1   {vout   f2}
-    xcff  cmim  17.3  17.3  1   {f2     vin}
-    xmri  nmos  1     0.45  1   {enr    enb    gnd    gnd}
-    xmrp  pmos  2     0.4   1   {enr    enb    vin    vin}
-    xmpe  pmos  2     0.4   1   {gate   enr    vin    vin}
-    xmpb  pmos  2     0.4   1   {gate   bgood  vin    vin}
-    xmqt  pmos  8     2     1   {qtail  pbias  vin    vin}
-    xmqa  pmos  20    1     2   {qa     vref   qtail  qtail}
-    xmqb  pmos  20    1     2   {qb     clamp  qtail  qtail}
-    xrqa  rppd  0.5   115   10  {qa     gnd}
-    xrqb  rppd  0.5   115   10  {qb     gnd}
-    xmqs  pmos  6     0.4   1   {qsrc   gate   vin    vin}
-    xmqr  pmos  2     0.4   1   {qref   gate   vin    vin}
-    xmqm  nmos  2     1     1   {qref   qref   gnd    gnd}
-    xmqn  nmos  2     1     1   {qn     qref   gnd    gnd}
-    xmqk  pmos  10    0.4   1   {qn     qb     qsrc   qsrc}
-    xmqd  pmos  10    0.4   1   {gnd    qa     qsrc   qsrc}
-    xmqo  nmos  2     0.5   1   {qn     qn     gnd    gnd}
-    xmqf  nmos  16    0.5   2   {f1     qn     gnd    gnd}
+    xmt   pmos  0.8   2     1   {tail    pbias   vin     vin}
+    xm1   pmos  40    2     4   {f1      fb      tail    tail}
+    xm2   pmos  40    2     4   {f2      vref    tail    tail}
+    xmsb  pmos  0.8   2     1   {sinkb   pbias   vin     vin}
+    xmsd  nmos  16    4     2   {sinkb   sinkb   sd      gnd}
+    xrsd  rppd  1     169   8   {sd      gnd}
+    xmn1  nmos  80    4     8   {f1      sinkb   s1      gnd}
+    xmn2  nmos  80    4     8   {f2      sinkb   s2      gnd}
+    xrs1  rppd  4     135   6   {s1      gnd}
+    xrs2  rppd  4     135   6   {s2      gnd}
+    xmar  pmos  30    0.4   3   {replica gate    vin     vin}
+    xmtl  pmos  5.6   2     1   {tail    pbias   replica vin}
+    xmsl  pmos  3.2   2     1   {sinkb   pbias   replica vin}
+    xmad  nmos  0.3   2     1   {replica nbias   gnd     gnd}
+    xmc1  nmos  160   0.5   16  {mirror  ncasl   f1      gnd}
+    xmc2  nmos  160   0.5   16  {gate    ncasl   f2      gnd}
+    xrl1  rppd  4     82    4   {vin     l1}
+    xrl2  rppd  4     82    4   {vin     l2}
+    xml1  pmos  120   1     12  {a1      mirror  l1      vin}
+    xml2  pmos  120   1     12  {a2      mirror  l2      vin}
+    xmk1  pmos  80    0.5   8   {mirror  pcasl   a1      vin}
+    xmk2  pmos  80    0.5   8   {gate    pcasl   a2      vin}
+    xrbp  rppd  0.5   60    4   {vin     pk}
+    xmbp  pmos  18    0.5   2   {pcasl   pcasl   pk      vin}
+    xmbn  nmos  2     2     1   {pcasl   nbias   gnd     gnd}
+    xmbq  pmos  4     2     1   {ncasl   pbias   vin     vin}
+    xmbd  nmos  36    0.5   4   {ncasl   ncasl   nk      gnd}
+    xrbn  rppd  0.5   173   8   {nk      gnd}
+    xcbn  cmim  51.6  51.6  1   {ncasl   gnd}
+    xcbp  cmim  25.8  25.8  1   {pcasl   vin}
+    xcpb  cmim  25.8  25.8  1   {pbias   vin}
+    xcc   cmim  49.0  49.0  1   {vout    f2}
+    xcff  cmim  17.3  17.3  1   {f2      vin}
+    xmri  nmos  1     0.45  1   {enr     enb     gnd     gnd}
+    xmrp  pmos  2     0.4   1   {enr     enb     vin     vin}
+    xmpe  pmos  2     0.4   1   {gate    enr     vin     vin}
+    xmpb  pmos  2     0.4   1   {gate    bgood   vin     vin}
+    xmqt  pmos  8     2     1   {qtail   pbias   vin     vin}
+    xmqa  pmos  20    1     2   {qa      vref    qtail   qtail}
+    xmqb  pmos  20    1     2   {qb      clamp   qtail   qtail}
+    xrqa  rppd  0.5   115   10  {qa      gnd}
+    xrqb  rppd  0.5   115   10  {qb      gnd}
+    xmqs  pmos  6     0.4   1   {qsrc    gate    vin     vin}
+    xmqr  pmos  2     0.4   1   {qref    gate    vin     vin}
+    xmqm  nmos  2     1     1   {qref    qref    gnd     gnd}
+    xmqn  nmos  2     1     1   {qn      qref    gnd     gnd}
+    xmqk  pmos  10    0.4   1   {qn      qb      qsrc    qsrc}
+    xmqd  pmos  10    0.4   1   {gnd     qa      qsrc    qsrc}
+    xmqo  nmos  2     0.5   1   {qn      qn      gnd     gnd}
+    xmqf  nmos  16    0.5   2   {f1      qn      gnd     gnd}
 }
 
 set ea_ports {vin gnd en enb bgood vref fb gate vout pbias nbias clamp}
@@ -501,16 +505,19 @@ set ea_resistor_groups {
 
 # A row whose first token is @X starts X um from the left. The clamp's rows
 # start near the columns, since full-width tracks on its preamplifier's
-# outputs delayed the clamp by 30 ns.
+# outputs delayed the clamp by 30 ns. The load replica xmar ends the clamp's
+# PMOS row to share its replicas' gate track, because every femtofarad on the
+# gate raises the release peak. xmad sits below it to keep the replica net
+# short.
 set ea_rows {
     nmos  gnd   {dummy {xmn1 xmn2} dummy xmsd xmbd xmbn xmri}
     nmos  gnd   {dummy {xmc1 xmc2} dummy}
-    pmos  tail  {dummy {xm1 xm2 2} dummy | xmt xmsb xmbq xmbp}
+    pmos  tail  {dummy {xm1 xm2 2} dummy | xmt xmsb xmbq xmtl xmsl xmbp}
     pmos  tail  {dummy {xm2 xm1 2} dummy | xmrp xmpe xmpb}
     pmos  vin   {dummy {xml1 xml2} dummy dummy {xmk1 xmk2} dummy}
-    nmos  gnd   {@170 dummy xmqm xmqn xmqo xmqf dummy}
+    nmos  gnd   {@170 dummy xmqm xmqn xmqo xmqf dummy xmad}
     pmos  qtail {@170 dummy {xmqa xmqb} dummy}
-    pmos  vin   {@170 xmqt xmqr xmqs xmqk xmqd}
+    pmos  vin   {@170 xmqt xmqr xmqs xmqk xmqd xmar}
 }
 
 # In the pair rows the fingers left of | sit inside the pair's guard ring,
@@ -687,6 +694,18 @@ foreach head $heads {head_jumper 0 {*}$head}
 # Amplifier rows
 # ------------------------------------------------------------------------------
 
+# A drain or source under 0.5 um keeps less metal1 than the 0.09 um2 area
+# rule, and the gate contacts' metal1 spans the whole poly. Each gets a
+# 0.25 x 0.6 um pad, mostly on its outer side, 0.18 um clear of the gate
+# contacts and of the body tap's pad.
+proc narrow_metal {name w} {
+    if {$w >= 0.5} return
+    foreach {pin left right} {D -0.18 0.07 S -0.07 0.18} {
+        lassign [terminal $name $pin] x y
+        rect metal1 [expr {$x + $left}] [expr {$y - 0.3}] [expr {$x + $right}] [expr {$y + 0.3}]
+    }
+}
+
 # Every row has a channel below for drains, sources and bodies and one above
 # for gates. A channel holds a track for each of its nets.
 proc channel_depth {count} {
@@ -760,6 +779,7 @@ foreach {kind dummy_net tokens} $ea_rows {
             device_jumpers $instance [list D $lower $drain -0.07 S $lower $source 0.07 G $upper $gate 0]
             body_jumper $instance $lower $finger_body($instance) $margin
             small_metal $instance $l
+            narrow_metal $instance $w
         }
     }
     set row_channel($row_index) $lower
