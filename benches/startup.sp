@@ -60,8 +60,9 @@ let iasettled = unset
 let tbg = unset
 let ion = unset
 
-* case a
-tran 10n 30u 0 20n
+* case a. Steps of up to 20 ns stopped at "timestep too small" on vin at
+* the enable edge and at bgood's trip in some mismatch samples.
+tran 10n 30u 0 10n
 
 * power-down current, and the supply for the bgood threshold
 meas tran ioff avg i(vmeas) from=8u to=9.9u
@@ -94,7 +95,7 @@ alterparam en1001 = $&en1001
 alterparam drain0 = 0
 alterparam tkick = 115u
 reset
-tran 10n 130u 0 20n
+tran 10n 130u 0 10n
 
 let tstartb = unset
 let ib100 = unset
@@ -158,7 +159,15 @@ echo "current_ratio = $&ratio"
 echo "ratio_edge = $&ratioa"
 echo "ratio_ramp = $&ratiob"
 echo "bgood_ratio = $&bgratio"
-echo "bgood_vin = $&vbgramp"
+
+* A flag that never rose has no input to report, so bgood_vin_v is left out
+* and its row reads as not measured. Stopping here instead would void the
+* run, and with it the current_ratio that the start-up fault must fail.
+if bgood_rose > 0
+  echo "bgood_vin_v = $&vbgramp"
+else
+  echo "startup: bgood did not rise on the ramp"
+end
 echo "iref_ua = $&iref"
 echo "bgood_us = $&bgus"
 echo "iin_off_ua = $&ioffua"

@@ -28,17 +28,13 @@ xmrp  enr   enb    vin vin sg13_hv_pmos w=2u   l=0.4u  as=0.68p  ad=0.68p  ps=4.
 xm3   pbias  pbias  vin    vin sg13_hv_pmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xm4   ncas   pbias  vin    vin sg13_hv_pmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* 60 kohm at 5 uA lifts ncas 0.3 V above the N-unit diode. Every resistor
+* 33 kohm at 5 uA lifts ncas 0.17 V above the N-unit diode. Every resistor
 * here is a chain of the same 12.8 um segment, drawn as one array.
 xrc1   ncas   rc1    gnd    rppd w=0.5u l=12.8u b=0
 xrc2   rc1    rc2    gnd    rppd w=0.5u l=12.8u b=0
 xrc3   rc2    rc3    gnd    rppd w=0.5u l=12.8u b=0
 xrc4   rc3    rc4    gnd    rppd w=0.5u l=12.8u b=0
-xrc5   rc4    rc5    gnd    rppd w=0.5u l=12.8u b=0
-xrc6   rc5    rc6    gnd    rppd w=0.5u l=12.8u b=0
-xrc7   rc6    rc7    gnd    rppd w=0.5u l=12.8u b=0
-xrc8   rc7    rc8    gnd    rppd w=0.5u l=12.8u b=0
-xrc9   rc8    nbias  gnd    rppd w=0.5u l=12.8u b=0
+xrc5   rc4    nbias  gnd    rppd w=0.5u l=12.8u b=0
 
 * N-unit diode sets nbias; the degenerated side is four N units (K = 4)
 xm1   nbias  nbias  gnd    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -49,8 +45,15 @@ xm2d  kdrain nbias  src    gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  p
 
 * The cascode holds the K devices' drains near 0.3 V. Their drains sat on
 * pbias before, which follows VIN, and the reference then rose 6% from 1.8 to
-* 3.0 V at fast_hot.
-xm2k  pbias  ncas   kdrain gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 3.0 V at fast_hot. With 60 kohm of Rc and one 8 um cascode, xm2k and xm4
+* were both in triode at 1.6 V at ss, 85 C, bcs, where the reference had
+* only 0.89 of its value at 1.8 V. Four 8 um devices drop xm2k's VGS about as
+* much as the shorter Rc drops ncas, so kdrain and the reference stay within
+* 0.6% of where they were and the core settles 0.08 V lower there.
+xm2k1 pbias  ncas   kdrain gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xm2k2 pbias  ncas   kdrain gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xm2k3 pbias  ncas   kdrain gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xm2k4 pbias  ncas   kdrain gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
 * 26.9 kohm sets 5.0 uA at typical
 xrs1   src    rs1    gnd    rppd w=0.5u l=12.8u b=0
@@ -90,14 +93,14 @@ xmnb  nbias  enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  p
 * ------------------------------------------------------------------------------
 
 * A quarter-scale copy of the degenerated branch (diode, cascode, K device)
-* with 235 kohm more in its stack. Below the input at which the core settles,
-* the core itself sits partly in triode, and the canary, which has I*R less
-* room, falls further behind. The unit-density N device at gnd needs the same
-* room as a K device on src. The drop grows with the reference current, so the
-* canary asks for more input where the core needs more (about 1.45 V at
-* slow_cold, 1.65 V at fast_hot). Its devices and the comparator's are
-* quarter units at 8 um. At 4 um the trip spread over 0.35 V in mismatch, and
-* in some samples bgood never rose at 1.8 V.
+* with 15 segments more in its stack, 0.16 V at ss, 85 C, bcs. Below the
+* input at which the core settles, the core itself sits partly in triode,
+* and the canary, which has I*R less room, falls further behind. The
+* unit-density N device at gnd needs the same room as a K device on src.
+* With 35 segments (0.37 V there) bgood never rose at 1.8 V at ss, 85 C, bcs.
+* xmcp and xmkp stay at 8 um, because at 16 um their leakage lifted bsense
+* with no reference current, and bgood read high near 0.68 V of input at ff,
+* -40 C in 4 of 30 samples.
 xmcp  cgate  cgate  vin    vin sg13_hv_pmos w=4u   l=8u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xrn1   cgate  rn1    gnd    rppd w=0.5u l=12.8u b=0
 xrn2   rn1    rn2    gnd    rppd w=0.5u l=12.8u b=0
@@ -113,29 +116,12 @@ xrn11  rn10   rn11   gnd    rppd w=0.5u l=12.8u b=0
 xrn12  rn11   rn12   gnd    rppd w=0.5u l=12.8u b=0
 xrn13  rn12   rn13   gnd    rppd w=0.5u l=12.8u b=0
 xrn14  rn13   rn14   gnd    rppd w=0.5u l=12.8u b=0
-xrn15  rn14   rn15   gnd    rppd w=0.5u l=12.8u b=0
-xrn16  rn15   rn16   gnd    rppd w=0.5u l=12.8u b=0
-xrn17  rn16   rn17   gnd    rppd w=0.5u l=12.8u b=0
-xrn18  rn17   rn18   gnd    rppd w=0.5u l=12.8u b=0
-xrn19  rn18   rn19   gnd    rppd w=0.5u l=12.8u b=0
-xrn20  rn19   rn20   gnd    rppd w=0.5u l=12.8u b=0
-xrn21  rn20   rn21   gnd    rppd w=0.5u l=12.8u b=0
-xrn22  rn21   rn22   gnd    rppd w=0.5u l=12.8u b=0
-xrn23  rn22   rn23   gnd    rppd w=0.5u l=12.8u b=0
-xrn24  rn23   rn24   gnd    rppd w=0.5u l=12.8u b=0
-xrn25  rn24   rn25   gnd    rppd w=0.5u l=12.8u b=0
-xrn26  rn25   rn26   gnd    rppd w=0.5u l=12.8u b=0
-xrn27  rn26   rn27   gnd    rppd w=0.5u l=12.8u b=0
-xrn28  rn27   rn28   gnd    rppd w=0.5u l=12.8u b=0
-xrn29  rn28   rn29   gnd    rppd w=0.5u l=12.8u b=0
-xrn30  rn29   rn30   gnd    rppd w=0.5u l=12.8u b=0
-xrn31  rn30   rn31   gnd    rppd w=0.5u l=12.8u b=0
-xrn32  rn31   rn32   gnd    rppd w=0.5u l=12.8u b=0
-xrn33  rn32   rn33   gnd    rppd w=0.5u l=12.8u b=0
-xrn34  rn33   rn34   gnd    rppd w=0.5u l=12.8u b=0
-xrn35  rn34   cmid   gnd    rppd w=0.5u l=12.8u b=0
-xmcc  cmid   ncas   ccas   gnd sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmcn  ccas   nbias  gnd    gnd sg13_hv_nmos w=2u   l=8u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xrn15  rn14   cmid   gnd    rppd w=0.5u l=12.8u b=0
+xmcc  cmid   ncas   ccas   gnd sg13_hv_nmos w=8u   l=2u    as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* xmcn and xmkn set the trip and are matched at 6/24 um. At 2/8 um bgood rose
+* with the core at 0.87 of its current in one of 30 samples at ss, 85 C, bcs.
+xmcn  ccas   nbias  gnd    gnd sg13_hv_nmos w=6u   l=24u   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
 * ------------------------------------------------------------------------------
 * Bias good
@@ -146,7 +132,7 @@ xmcn  ccas   nbias  gnd    gnd sg13_hv_nmos w=2u   l=8u    as=0.68p  ad=0.68p  p
 * branch adds a quarter more while bgood is high, so an input dip must go
 * deeper to clear it.
 xmkp  bsense cgate  vin    vin sg13_hv_pmos w=4.4u l=8u    as=1.5p   ad=1.5p   ps=9.48u  pd=9.48u
-xmkn  bsense nbias  gnd    gnd sg13_hv_nmos w=2u   l=8u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmkn  bsense nbias  gnd    gnd sg13_hv_nmos w=6u   l=24u   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 xmhs  hys    bbad   vin    vin sg13_hv_pmos w=1u   l=0.4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmhp  bsense cgate  hys    vin sg13_hv_pmos w=1u   l=8u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmbe  bsense enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
