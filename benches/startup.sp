@@ -126,7 +126,12 @@ if tbgramp gt 0.5
   let bgood_rose = 0
   let tbgramp = 114u
 end
-meas tran ibgramp find i(vref) at=tbgramp
+
+* The current is read 0.5 us before bgood's edge. On the drawn bias the
+* comparator's switching couples into pbias for about 0.3 us, and a reading
+* at the edge came out 9% high at slow_cold.
+let tbgread = tbgramp - 0.5u
+meas tran ibgramp find i(vref) at=tbgread
 meas tran vbgramp find v(vin) at=tbgramp
 
 let failed = ($keep_ioff eq unset) + ($keep_vsup eq unset) + ($keep_tstarta eq unset) + ($keep_ia2 eq unset) + ($keep_iasettled eq unset) + ($keep_tbg eq unset) + ($keep_ion eq unset) + (tlogic eq unset) + (bgood_at_logic eq unset) + (tstartb eq unset) + (ib100 eq unset) + (ibsettled eq unset) + (ibgramp eq unset) + (vbgramp eq unset)

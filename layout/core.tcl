@@ -279,14 +279,14 @@ lassign [place_row sg13_hv_nmos $hold_row 0 $device_gap $mos_params] bias_x0
 # ------------------------------------------------------------------------------
 
 # One row of equal rppd segments (0.5 x 12.8 um), with a dummy at each end
-# whose terminals are both tied to gnd. The chains are Rs (4), Rc (9) and the
-# canary (35), joined top and bottom in turn with metal1 straps.
+# whose terminals are both tied to gnd. The chains are Rs (4), Rc (5) and the
+# canary (15), joined top and bottom in turn with metal1 straps.
 set segment_pitch 1.0
 set resistor_y    0.0
 set chains {
     rs 4  src   gnd
-    rc 9  ncas  nbias
-    rn 35 cgate cmid
+    rc 5  ncas  nbias
+    rn 15 cgate cmid
 }
 set resistor_params {w 0.5 l 12.8 bar 0 guard 0 vias 0}
 
@@ -352,10 +352,13 @@ set nmos_row {
     xm1   2   2    nbias  nbias  gnd
     xm2c  2   2    kdrain nbias  src
     xm2d  2   2    kdrain nbias  src
-    xm2k  8   2    pbias  ncas   kdrain
-    xmcc  2   2    cmid   ncas   ccas
-    xmcn  2   8    ccas   nbias  gnd
-    xmkn  2   8    bsense nbias  gnd
+    xm2k1 8   2    pbias  ncas   kdrain
+    xm2k2 8   2    pbias  ncas   kdrain
+    xm2k3 8   2    pbias  ncas   kdrain
+    xm2k4 8   2    pbias  ncas   kdrain
+    xmcc  8   2    cmid   ncas   ccas
+    xmcn  6   24   ccas   nbias  gnd
+    xmkn  6   24   bsense nbias  gnd
     xmsk  0.5 50   nbias  sense  gnd
 }
 
@@ -395,6 +398,11 @@ set channel_y(3) [expr {$channel_y(2) + $channel_height(2)}]
 set pmos_y [expr {$channel_y(3) + $channel_height(3)}]
 lassign [place_row sg13_hv_pmos $pmos_row $pmos_y $device_gap $mos_params $bias_x0] pmos_right pmos_top
 set channel_y(4) [expr {$pmos_top + 1.0}]
+
+# bsense takes the lowest track of each channel. Beside bbad, the output of
+# its own inverter, its tracks coupled 73 fF across that gain and held bgood
+# back by 2.5 us after an enable edge.
+foreach channel {1 2 3 4} {track_of $channel bsense}
 
 foreach {name w l drain gate source} [concat $hold_row $nmos_row] {
     device_jumpers $name [list D 1 $drain -0.07 S 1 $source 0.07 G 2 $gate 0]
