@@ -60,8 +60,9 @@ let iasettled = unset
 let tbg = unset
 let ion = unset
 
-* case a
-tran 10n 30u 0 20n
+* case a. Steps of up to 20 ns stopped at "timestep too small" on vin at
+* the enable edge and at bgood's trip in some mismatch samples.
+tran 10n 30u 0 10n
 
 * power-down current, and the supply for the bgood threshold
 meas tran ioff avg i(vmeas) from=8u to=9.9u
@@ -94,7 +95,7 @@ alterparam en1001 = $&en1001
 alterparam drain0 = 0
 alterparam tkick = 115u
 reset
-tran 10n 130u 0 20n
+tran 10n 130u 0 10n
 
 let tstartb = unset
 let ib100 = unset
@@ -125,7 +126,12 @@ if tbgramp gt 0.5
   let bgood_rose = 0
   let tbgramp = 114u
 end
-meas tran ibgramp find i(vref) at=tbgramp
+
+* The current is read 0.5 us before bgood's edge. On the drawn bias the
+* comparator's switching couples into pbias for about 0.3 us, and a reading
+* at the edge came out 9% high at slow_cold.
+let tbgread = tbgramp - 0.5u
+meas tran ibgramp find i(vref) at=tbgread
 meas tran vbgramp find v(vin) at=tbgramp
 
 let failed = ($keep_ioff eq unset) + ($keep_vsup eq unset) + ($keep_tstarta eq unset) + ($keep_ia2 eq unset) + ($keep_iasettled eq unset) + ($keep_tbg eq unset) + ($keep_ion eq unset) + (tlogic eq unset) + (bgood_at_logic eq unset) + (tstartb eq unset) + (ib100 eq unset) + (ibsettled eq unset) + (ibgramp eq unset) + (vbgramp eq unset)
@@ -158,7 +164,15 @@ echo "current_ratio = $&ratio"
 echo "ratio_edge = $&ratioa"
 echo "ratio_ramp = $&ratiob"
 echo "bgood_ratio = $&bgratio"
-echo "bgood_vin = $&vbgramp"
+
+* A flag that never rose has no input to report, so bgood_vin_v is left out
+* and its row reads as not measured. Stopping here instead would void the
+* run, and with it the current_ratio that the start-up fault must fail.
+if bgood_rose > 0
+  echo "bgood_vin_v = $&vbgramp"
+else
+  echo "startup: bgood did not rise on the ramp"
+end
 echo "iref_ua = $&iref"
 echo "bgood_us = $&bgus"
 echo "iin_off_ua = $&ioffua"
