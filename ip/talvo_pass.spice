@@ -17,34 +17,125 @@ xmp vout gate vin vin sg13_hv_pmos w=600u l=0.4u ng=60
 * Feedback divider
 * ------------------------------------------------------------------------------
 
-* 16 units of 375 ohm (w 6 um, 50 um2 each, about 0.3% ratio matching), 6 kohm
-* in all. Its 200 uA keeps the pass gm up at no load, where gm2 sets the
-* second pole gm2 Cc / (Cgate Cout). At 100 uA the no-load margin at fast_hot
-* was 53 degrees, and at 150 uA the margin with 1 nF there was 42 degrees.
-* The lowest unit of the upper half is split at the power-good taps:
-* pg_fall = 6/11 and pg_rise = 10/19 of vout, lengths include both end contacts.
-* The highest unit of the lower half is split at the clamp tap, 20/42 of
-* vout, which meets VREF at 1.26 V.
-xrt1 vout t1      gnd rppd w=6u l=8.42u b=0
-xrt2 t1   t2      gnd rppd w=6u l=8.42u b=0
-xrt3 t2   t3      gnd rppd w=6u l=8.42u b=0
-xrt4 t3   t4      gnd rppd w=6u l=8.42u b=0
-xrt5 t4   t5      gnd rppd w=6u l=8.42u b=0
-xrt6 t5   t6      gnd rppd w=6u l=8.42u b=0
-xrt7 t6   t7      gnd rppd w=6u l=8.42u b=0
-xrtc t7   pg_fall gnd rppd w=6u l=2.10u b=0
-xrtb pg_fall pg_rise gnd rppd w=6u l=2.39u b=0
-xrta pg_rise fb   gnd rppd w=6u l=3.39u b=0
-
-xrbc fb   clamp   gnd rppd w=6u l=3.04u b=0
-xrb1 clamp b1     gnd rppd w=6u l=5.11u b=0
-xrb2 b1   b2      gnd rppd w=6u l=8.42u b=0
-xrb3 b2   b3      gnd rppd w=6u l=8.42u b=0
-xrb4 b3   b4      gnd rppd w=6u l=8.42u b=0
-xrb5 b4   b5      gnd rppd w=6u l=8.42u b=0
-xrb6 b5   b6      gnd rppd w=6u l=8.42u b=0
-xrb7 b6   b7      gnd rppd w=6u l=8.42u b=0
-xrb8 b7   gnd     gnd rppd w=6u l=8.42u b=0
+* 112 equal units of 244 ohm counted from gnd, 27.3 kohm and 44 uA in all. The
+* taps sit at unit boundaries: clamp at 53 (1.268 V), fb at 56, pg_rise at 59
+* (1.139 V) and pg_fall at 61 (1.102 V). Each unit's own w and l spread adds
+* to the sheet's, so a unit of 2/1.6 um (179 um2 a half) keeps the fb ratio
+* within 0.27% at 3 sigma where 110 um2 a half gave 0.34%. The no-load pass gm
+* now comes from 44 uA, and the amplifier's floor current keeps the loop
+* under the second pole there.
+xrd1   d1      gnd     gnd rppd w=2u l=1.6u b=0
+xrd2   d2      d1      gnd rppd w=2u l=1.6u b=0
+xrd3   d3      d2      gnd rppd w=2u l=1.6u b=0
+xrd4   d4      d3      gnd rppd w=2u l=1.6u b=0
+xrd5   d5      d4      gnd rppd w=2u l=1.6u b=0
+xrd6   d6      d5      gnd rppd w=2u l=1.6u b=0
+xrd7   d7      d6      gnd rppd w=2u l=1.6u b=0
+xrd8   d8      d7      gnd rppd w=2u l=1.6u b=0
+xrd9   d9      d8      gnd rppd w=2u l=1.6u b=0
+xrd10  d10     d9      gnd rppd w=2u l=1.6u b=0
+xrd11  d11     d10     gnd rppd w=2u l=1.6u b=0
+xrd12  d12     d11     gnd rppd w=2u l=1.6u b=0
+xrd13  d13     d12     gnd rppd w=2u l=1.6u b=0
+xrd14  d14     d13     gnd rppd w=2u l=1.6u b=0
+xrd15  d15     d14     gnd rppd w=2u l=1.6u b=0
+xrd16  d16     d15     gnd rppd w=2u l=1.6u b=0
+xrd17  d17     d16     gnd rppd w=2u l=1.6u b=0
+xrd18  d18     d17     gnd rppd w=2u l=1.6u b=0
+xrd19  d19     d18     gnd rppd w=2u l=1.6u b=0
+xrd20  d20     d19     gnd rppd w=2u l=1.6u b=0
+xrd21  d21     d20     gnd rppd w=2u l=1.6u b=0
+xrd22  d22     d21     gnd rppd w=2u l=1.6u b=0
+xrd23  d23     d22     gnd rppd w=2u l=1.6u b=0
+xrd24  d24     d23     gnd rppd w=2u l=1.6u b=0
+xrd25  d25     d24     gnd rppd w=2u l=1.6u b=0
+xrd26  d26     d25     gnd rppd w=2u l=1.6u b=0
+xrd27  d27     d26     gnd rppd w=2u l=1.6u b=0
+xrd28  d28     d27     gnd rppd w=2u l=1.6u b=0
+xrd29  d29     d28     gnd rppd w=2u l=1.6u b=0
+xrd30  d30     d29     gnd rppd w=2u l=1.6u b=0
+xrd31  d31     d30     gnd rppd w=2u l=1.6u b=0
+xrd32  d32     d31     gnd rppd w=2u l=1.6u b=0
+xrd33  d33     d32     gnd rppd w=2u l=1.6u b=0
+xrd34  d34     d33     gnd rppd w=2u l=1.6u b=0
+xrd35  d35     d34     gnd rppd w=2u l=1.6u b=0
+xrd36  d36     d35     gnd rppd w=2u l=1.6u b=0
+xrd37  d37     d36     gnd rppd w=2u l=1.6u b=0
+xrd38  d38     d37     gnd rppd w=2u l=1.6u b=0
+xrd39  d39     d38     gnd rppd w=2u l=1.6u b=0
+xrd40  d40     d39     gnd rppd w=2u l=1.6u b=0
+xrd41  d41     d40     gnd rppd w=2u l=1.6u b=0
+xrd42  d42     d41     gnd rppd w=2u l=1.6u b=0
+xrd43  d43     d42     gnd rppd w=2u l=1.6u b=0
+xrd44  d44     d43     gnd rppd w=2u l=1.6u b=0
+xrd45  d45     d44     gnd rppd w=2u l=1.6u b=0
+xrd46  d46     d45     gnd rppd w=2u l=1.6u b=0
+xrd47  d47     d46     gnd rppd w=2u l=1.6u b=0
+xrd48  d48     d47     gnd rppd w=2u l=1.6u b=0
+xrd49  d49     d48     gnd rppd w=2u l=1.6u b=0
+xrd50  d50     d49     gnd rppd w=2u l=1.6u b=0
+xrd51  d51     d50     gnd rppd w=2u l=1.6u b=0
+xrd52  d52     d51     gnd rppd w=2u l=1.6u b=0
+xrd53  clamp   d52     gnd rppd w=2u l=1.6u b=0
+xrd54  d54     clamp   gnd rppd w=2u l=1.6u b=0
+xrd55  d55     d54     gnd rppd w=2u l=1.6u b=0
+xrd56  fb      d55     gnd rppd w=2u l=1.6u b=0
+xrd57  d57     fb      gnd rppd w=2u l=1.6u b=0
+xrd58  d58     d57     gnd rppd w=2u l=1.6u b=0
+xrd59  pg_rise d58     gnd rppd w=2u l=1.6u b=0
+xrd60  d60     pg_rise gnd rppd w=2u l=1.6u b=0
+xrd61  pg_fall d60     gnd rppd w=2u l=1.6u b=0
+xrd62  d62     pg_fall gnd rppd w=2u l=1.6u b=0
+xrd63  d63     d62     gnd rppd w=2u l=1.6u b=0
+xrd64  d64     d63     gnd rppd w=2u l=1.6u b=0
+xrd65  d65     d64     gnd rppd w=2u l=1.6u b=0
+xrd66  d66     d65     gnd rppd w=2u l=1.6u b=0
+xrd67  d67     d66     gnd rppd w=2u l=1.6u b=0
+xrd68  d68     d67     gnd rppd w=2u l=1.6u b=0
+xrd69  d69     d68     gnd rppd w=2u l=1.6u b=0
+xrd70  d70     d69     gnd rppd w=2u l=1.6u b=0
+xrd71  d71     d70     gnd rppd w=2u l=1.6u b=0
+xrd72  d72     d71     gnd rppd w=2u l=1.6u b=0
+xrd73  d73     d72     gnd rppd w=2u l=1.6u b=0
+xrd74  d74     d73     gnd rppd w=2u l=1.6u b=0
+xrd75  d75     d74     gnd rppd w=2u l=1.6u b=0
+xrd76  d76     d75     gnd rppd w=2u l=1.6u b=0
+xrd77  d77     d76     gnd rppd w=2u l=1.6u b=0
+xrd78  d78     d77     gnd rppd w=2u l=1.6u b=0
+xrd79  d79     d78     gnd rppd w=2u l=1.6u b=0
+xrd80  d80     d79     gnd rppd w=2u l=1.6u b=0
+xrd81  d81     d80     gnd rppd w=2u l=1.6u b=0
+xrd82  d82     d81     gnd rppd w=2u l=1.6u b=0
+xrd83  d83     d82     gnd rppd w=2u l=1.6u b=0
+xrd84  d84     d83     gnd rppd w=2u l=1.6u b=0
+xrd85  d85     d84     gnd rppd w=2u l=1.6u b=0
+xrd86  d86     d85     gnd rppd w=2u l=1.6u b=0
+xrd87  d87     d86     gnd rppd w=2u l=1.6u b=0
+xrd88  d88     d87     gnd rppd w=2u l=1.6u b=0
+xrd89  d89     d88     gnd rppd w=2u l=1.6u b=0
+xrd90  d90     d89     gnd rppd w=2u l=1.6u b=0
+xrd91  d91     d90     gnd rppd w=2u l=1.6u b=0
+xrd92  d92     d91     gnd rppd w=2u l=1.6u b=0
+xrd93  d93     d92     gnd rppd w=2u l=1.6u b=0
+xrd94  d94     d93     gnd rppd w=2u l=1.6u b=0
+xrd95  d95     d94     gnd rppd w=2u l=1.6u b=0
+xrd96  d96     d95     gnd rppd w=2u l=1.6u b=0
+xrd97  d97     d96     gnd rppd w=2u l=1.6u b=0
+xrd98  d98     d97     gnd rppd w=2u l=1.6u b=0
+xrd99  d99     d98     gnd rppd w=2u l=1.6u b=0
+xrd100 d100    d99     gnd rppd w=2u l=1.6u b=0
+xrd101 d101    d100    gnd rppd w=2u l=1.6u b=0
+xrd102 d102    d101    gnd rppd w=2u l=1.6u b=0
+xrd103 d103    d102    gnd rppd w=2u l=1.6u b=0
+xrd104 d104    d103    gnd rppd w=2u l=1.6u b=0
+xrd105 d105    d104    gnd rppd w=2u l=1.6u b=0
+xrd106 d106    d105    gnd rppd w=2u l=1.6u b=0
+xrd107 d107    d106    gnd rppd w=2u l=1.6u b=0
+xrd108 d108    d107    gnd rppd w=2u l=1.6u b=0
+xrd109 d109    d108    gnd rppd w=2u l=1.6u b=0
+xrd110 d110    d109    gnd rppd w=2u l=1.6u b=0
+xrd111 d111    d110    gnd rppd w=2u l=1.6u b=0
+xrd112 vout    d111    gnd rppd w=2u l=1.6u b=0
 
 * ------------------------------------------------------------------------------
 * Current limit
