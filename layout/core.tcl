@@ -461,7 +461,7 @@ set ea_devices {
     xml2  pmos  120   1     12  {a2      mirror  l2      vin}
     xmk1  pmos  80    0.5   8   {mirror  pcasl   a1      vin}
     xmk2  pmos  80    0.5   8   {gate    pcasl   a2      vin}
-    xrbp  rppd  0.5   60    4   {vin     pk}
+    xrbp  rppd  0.5   75    4   {vin     pk}
     xmbp  pmos  18    0.5   2   {pcasl   pcasl   pk      vin}
     xmbn  nmos  2     2     1   {pcasl   nbias   gnd     gnd}
     xmbq  pmos  4     2     1   {ncasl   pbias   vin     vin}
@@ -478,15 +478,15 @@ set ea_devices {
     xmpb  pmos  2     0.4   1   {gate    bgood   vin     vin}
     xmqt  pmos  8     2     1   {qtail   pbias   vin     vin}
     xmqa  pmos  20    1     2   {qa      vref    qtail   qtail}
-    xmqb  pmos  20    1     2   {qb      clamp   qtail   qtail}
+    xmqb  pmos  18    1     2   {qb      clamp   qtail   qtail}
     xrqa  rppd  0.5   115   10  {qa      gnd}
     xrqb  rppd  0.5   115   10  {qb      gnd}
     xmqs  pmos  6     0.4   1   {qsrc    gate    vin     vin}
     xmqr  pmos  2     0.4   1   {qref    gate    vin     vin}
     xmqm  nmos  2     1     1   {qref    qref    gnd     gnd}
     xmqn  nmos  2     1     1   {qn      qref    gnd     gnd}
-    xmqk  pmos  10    0.4   1   {qn      qb      qsrc    qsrc}
-    xmqd  pmos  10    0.4   1   {gnd     qa      qsrc    qsrc}
+    xmqk  pmos  20    0.4   2   {qn      qb      qsrc    qsrc}
+    xmqd  pmos  20    0.4   2   {gnd     qa      qsrc    qsrc}
     xmqo  nmos  2     0.5   1   {qn      qn      gnd     gnd}
     xmqf  nmos  16    0.5   2   {f1      qn      gnd     gnd}
 }
