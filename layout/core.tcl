@@ -88,9 +88,10 @@ proc body_jumper {name channel net margin} {
     jumper $channel $net $x $dy
 }
 
-# Short gates leave the unused lower contact with too little metal2. No
-# device is narrower than 0.5 um, since a 0.3 um drain keeps too little
-# metal1 and has no room to grow between its gate contacts.
+# Short gates leave the unused lower contact with too little metal2. A
+# 0.3 um drain keeps too little metal1 and has no room to grow between its
+# gate contacts, so the amplifier's one narrow device gets outer pads
+# (narrow_metal).
 proc small_metal {name l} {
     lassign [terminal $name D] dx dy
     lassign [terminal $name G] gx gy
