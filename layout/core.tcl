@@ -473,6 +473,7 @@ set ea_devices {
     xcpb  cmim  25.8  25.8  1   {pbias   vin}
     xcc   cmim  49.0  49.0  1   {vout    f2}
     xcff  cmim  17.3  17.3  1   {f2      vin}
+    xcsn  cmim  8.16  8.16  1   {ncasl   sinkb}
     xmri  nmos  1     0.45  1   {enr     enb     gnd     gnd}
     xmrp  pmos  2     0.4   1   {enr     enb     vin     vin}
     xmpe  pmos  2     0.4   1   {gate    enr     vin     vin}
@@ -534,7 +535,7 @@ set ea_rows {
 set pair_rows {2 3}
 set ring_clearance 6.0
 
-set ea_caps {xcbn xcc xcbp xcpb xcff}
+set ea_caps {xcbn xcc xcbp xcpb xcff xcsn}
 
 # ------------------------------------------------------------------------------
 # Amplifier top cell
