@@ -32,7 +32,9 @@ ren   enin  en   1k
 
 * A bench kick on pbias starts the core whatever its own start-up does, so
 * the settled value is the operating current even where the start-up fails.
-ikick pbias 0 pulse(0 2u {tkick} 10n 10n 0.5u 1)
+* It lasts 1.5 us, because 0.5 us no longer lifted the extracted core, with
+* its four cascodes on ncas, past the start-up clamp.
+ikick pbias 0 pulse(0 2u {tkick} 10n 10n 1.5u 1)
 
 * The P-side drains follow the ramp in case b, so that no drain junction
 * forward-biases into the well while VIN is low.

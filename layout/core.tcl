@@ -335,16 +335,18 @@ foreach dummy {rdummy0 rdummy1} {
 
 # name W L drain gate source, in placement order. The K devices sit two on
 # each side of the diode xm1, and the mirror pairs of each row are adjacent.
+# The comparator on bsense ends both rows, next to the columns. With its
+# tracks across the full rows bsense carried 150 fF of wiring, and on a 100 us
+# ramp at ss, 85 C, bcs bgood rose 31 mV later than on the schematic (18 mV
+# now).
 set nmos_row {
     xmei  1   0.45 enb    en     gnd
     xmri  1   0.45 enr    enb    gnd
     xmnb  1   0.45 nbias  enb    gnd
     xmsc  1   0.45 sense  enb    gnd
-    xmbe  1   0.45 bsense enb    gnd
     xmgn1 1   0.45 bgood  enb    gnd
     xmgn2 1   0.45 bgood  sense  gnd
     xmgn3 1   0.45 bgood  bbad   gnd
-    xmin  1   0.45 bbad   bsense gnd
     xmsu  0.5 3.3  pbias  sense  gnd
     xmsn  2   2    sense  nbias  gnd
     xm2a  2   2    kdrain nbias  src
@@ -356,10 +358,12 @@ set nmos_row {
     xm2k2 8   2    pbias  ncas   kdrain
     xm2k3 8   2    pbias  ncas   kdrain
     xm2k4 8   2    pbias  ncas   kdrain
+    xmsk  0.5 50   nbias  sense  gnd
     xmcc  8   2    cmid   ncas   ccas
     xmcn  6   24   ccas   nbias  gnd
     xmkn  6   24   bsense nbias  gnd
-    xmsk  0.5 50   nbias  sense  gnd
+    xmbe  1   0.45 bsense enb    gnd
+    xmin  1   0.45 bbad   bsense gnd
 }
 
 set pmos_row {
@@ -368,15 +372,15 @@ set pmos_row {
     xmpb  1   0.4  pbias  enr    vin
     xm3   4   2    pbias  pbias  vin
     xm4   4   2    ncas   pbias  vin
+    xmgp1 2   0.4  bg1    enb    vin
+    xmgp2 2   0.4  bg2    sense  bg1
+    xmgp3 2   0.4  bgood  bbad   bg2
+    xmsp  0.5 16.7 sense  enb    vin
     xmcp  4   8    cgate  cgate  vin
     xmkp  4.4 8    bsense cgate  vin
     xmhp  1   8    bsense cgate  hys
     xmhs  1   0.4  hys    bbad   vin
     xmip  1   0.4  bbad   bsense vin
-    xmgp1 2   0.4  bg1    enb    vin
-    xmgp2 2   0.4  bg2    sense  bg1
-    xmgp3 2   0.4  bgood  bbad   bg2
-    xmsp  0.5 16.7 sense  enb    vin
 }
 
 # Channels from the bottom: 0 the resistor nets, 1 the NMOS drains, sources
