@@ -93,7 +93,7 @@ xmnb  nbias  enb    gnd    gnd sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  p
 * ------------------------------------------------------------------------------
 
 * A quarter-scale copy of the degenerated branch (diode, cascode, K device)
-* with 15 segments more in its stack, 0.16 V at ss, 85 C, bcs. Below the
+* with 15 segments more in its stack, 0.168 V at ss, 85 C, bcs. Below the
 * input at which the core settles, the core itself sits partly in triode,
 * and the canary, which has I*R less room, falls further behind. The
 * unit-density N device at gnd needs the same room as a K device on src.
