@@ -41,6 +41,7 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
 
     // sink gate bias and the tail and sink currents it moves
     parameter real gsp    = 0;
+    parameter real gsr    = 0;
     parameter real gsd    = 10e-6 from (0:inf);
     parameter real csb    = 0 from [0:inf);
     parameter real gtail  = 0;
@@ -222,8 +223,10 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         I(vin, pbias) <+ ddt(cpv * V(vin, pbias));
         bias_drive = vin_dev - V(pbias, gnd);
 
-        // sink gate bias, a diode fed from pbias
-        I(sinkb, gnd) <+ gsd * V(sinkb, gnd) - gsp * bias_drive + ddt(csb * V(sinkb, gnd));
+        // sink gate bias, a diode fed from pbias and from the replica, whose
+        // current follows the amplifier output's VSG
+        I(sinkb, gnd) <+ gsd * V(sinkb, gnd) - gsp * bias_drive - gsr * (vin_dev - gate_dev)
+                         + ddt(csb * V(sinkb, gnd));
 
         // cascode gate bias, fed from pbias through its replica, and the
         // cascodes' overlap that couples the gate and mirror swings into it

@@ -542,30 +542,44 @@ def fit_lag(frequency, ratio):
     Returns (gain, tau). A gain of either sign is kept; a negative time
     constant is not physical and fails the fit.
     """
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
-    if s.size < 3 or s.size != ratio.size or not np.all(np.isfinite(ratio)):
+    (gain,), tau = fit_lag_inputs(frequency, ratio, [np.ones(ratio.size)])
+    return gain, tau
+
+
+def fit_lag_inputs(frequency, node, inputs):
+    """First-order lag of a node driven from several inputs: node = sum(gain_k input_k) / (1 + s tau).
+
+    Returns (gains, tau), with gains of either sign; a negative time
+    constant is not physical and fails the fit.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    node = np.asarray(node, dtype=complex)
+    inputs = [np.asarray(values, dtype=complex) for values in inputs]
+    if s.size < 2 + len(inputs) or any(values.size != s.size for values in [node] + inputs) \
+            or not all(np.all(np.isfinite(values)) for values in [node] + inputs):
         raise MeasurementError("lag fit: too few or non-finite points")
-    if np.min(np.abs(ratio)) <= 0:
+    if np.min(np.abs(node)) <= 0:
         raise MeasurementError("lag fit: the driven node does not move")
 
-    # gain - s tau ratio = ratio, each row relative to the ratio and, from
-    # the second pass on, to the last pass's 1 + s tau, so that the error
-    # weighed is the relative one at every frequency
+    # sum(gain_k input_k) - s tau node = node, each row relative to the node
+    # and, from the second pass on, to the last pass's 1 + s tau, so that the
+    # error weighed is the relative one at every frequency
     scale = 1.0 / np.max(np.abs(s))
     tau = 0.0
     for _ in range(5):
-        weight = 1.0 / np.abs(ratio * (1 + s * tau))
-        matrix = np.column_stack([np.ones_like(s), -s * scale * ratio]) * weight[:, None]
-        right = ratio * weight
-        (gain, tau), *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
-                                          np.concatenate([right.real, right.imag]), rcond=None)
-        tau *= scale
-    error = np.abs(gain / (1 + s * tau) / ratio - 1)
-    if tau < 0 or not np.isfinite(gain) or np.max(error) > 0.5:
-        raise MeasurementError(f"lag fit: no first-order lag fits (gain {gain:.3g}, tau {tau:.3g} s, "
+        weight = 1.0 / np.abs(node * (1 + s * tau))
+        matrix = np.column_stack(inputs + [-s * scale * node]) * weight[:, None]
+        right = node * weight
+        solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                       np.concatenate([right.real, right.imag]), rcond=None)
+        gains, tau = solution[:-1], solution[-1] * scale
+    error = np.abs(sum(gain * values for gain, values in zip(gains, inputs)) / (1 + s * tau) / node - 1)
+    if tau < 0 or not np.all(np.isfinite(gains)) or np.max(error) > 0.5:
+        shown = ", ".join(f"{gain:.3g}" for gain in gains)
+        raise MeasurementError(f"lag fit: no first-order lag fits (gain {shown}, tau {tau:.3g} s, "
                                f"worst error {np.max(error):.0%})")
-    return float(gain), float(tau)
+    return [float(gain) for gain in gains], float(tau)
 
 
 def fit_cascode_bias(runs, conductance=10e-6):

@@ -233,9 +233,13 @@ def bias_ripple(run, stepped):
     follower = model.fit_follower(frequency, drive / run["vin"][inside], FOLLOWER_CONDUCTANCE)
     params = {"gpg": follower["gnv"], "gpv": follower["gng"], "cpg": follower["cnv"], "cpv": follower["cng"]}
 
+    # sinkb also takes the replica's current, which moves with the pass
+    # device's VSG, here the input ripple under the held gate
     conductance = FOLLOWER_CONDUCTANCE
-    gain, tau = model.fit_lag(frequency, run["sinkb"][inside] / drive)
-    params.update({"gsp": gain * conductance, "gsd": conductance, "csb": tau * conductance})
+    replica = (run["vin"] - run["gate"])[inside]
+    (gain, replica_gain), tau = model.fit_lag_inputs(frequency, run["sinkb"][inside], [drive, replica])
+    params.update({"gsp": gain * conductance, "gsr": replica_gain * conductance, "gsd": conductance,
+                   "csb": tau * conductance})
     bands = [{name: value[(item["frequency"] >= BIAS_BAND[0]) & (item["frequency"] <= BIAS_BAND[1])]
               if isinstance(value, np.ndarray) else value for name, value in item.items()} for item in (run, stepped)]
     params.update(model.fit_cascode_bias(bands, conductance))
