@@ -300,6 +300,22 @@ def test_lag_fit_returns_the_known_lag():
         model.fit_lag(frequency, np.full(frequency.size, np.nan))
 
 
+def test_lag_fit_separates_two_inputs():
+    frequency = np.logspace(5, 6.5, 16)
+    s = 2j * np.pi * frequency
+    drive = 0.02 * (1 + s * 1e-6) / (1 + s * 0.2e-6)
+    replica = np.ones(frequency.size, dtype=complex)
+    for gains in ((2.0, 0.04), (0.5, -0.08)):
+        node = (gains[0] * drive + gains[1] * replica) / (1 + s * 90e-9)
+        fitted, tau = model.fit_lag_inputs(frequency, node, [drive, replica])
+        assert fitted == pytest.approx(list(gains), rel=1e-6)
+        assert tau == pytest.approx(90e-9, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model.fit_lag_inputs(frequency, node, [drive, replica[:-1]])
+    with pytest.raises(MeasurementError):
+        model.fit_lag_inputs(frequency[:3], node[:3], [drive[:3], replica[:3]])
+
+
 def cascode_bias_runs(truth):
     """ncasl from its own balance, in a run with VIN moving and one with the gate stepped."""
     frequency = np.logspace(5, 6.5, 16)
