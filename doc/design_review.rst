@@ -265,7 +265,7 @@ next table.
        device, so it fades as the pass device turns off. A third of the
        replica current is subtracted first, so the clamp is off at the
        regulation point.
-     - loadstep bench with a fifth step released to no load, project rows
+     - loadstep bench with a release to no load, project rows
        release_to_zero_peak (1.30 V), release_lowest (1.11 V) and
        load_release_peak, at every corner on the extracted core (runs of
        commit d105600). The release peaks read 1.2605 to 1.2878 V to no
@@ -278,8 +278,10 @@ next table.
        no-load margin with 1 nF fell to 42.6 degrees at fast_hot (stability
        bench, extracted core, commit 33d4ae0).
      - major
-     - Divider current 200 uA and input tail 8 uA. The load-step and
-       wake-up runs at both ends of the range stay outside CI.
+     - Divider current 200 uA and input tail 8 uA, later a 44 uA divider
+       with an amplifier whose no-load floor keeps the crossover low (DR-18
+       to DR-21). The load-step runs at both ends of the range stay outside
+       CI, and the wake-up at 1 nF is a CI row (wake_overshoot_1nf).
      - stability bench at 200 pF and 1 nF (phase_margin_range_0ma,
        phase_margin_range_5ma). Worst 48.7 degrees (1 nF, no load,
        fast_hot) and 47.4 degrees (200 pF, 5 mA, slow_cold) on the
@@ -289,8 +291,8 @@ next table.
      - A divider of 16 equal units plus tap segments cannot give the taps
        with one unit throughout.
      - minor
-     - One unit throughout with taps at unit boundaries, when the divider is
-       drawn.
+     - One unit throughout with taps at unit boundaries: 112 units in the
+       schematic (DR-20), drawn with the pass device.
      - open: LVS of the drawn pass device and the pg threshold rows.
    * - DR-15
      - The limit's extremes lie at ff, -40 C with high resistance and ss,
@@ -367,3 +369,124 @@ their coverage are listed in the next table.
      - tests/test_datasheet.py and tests/test_crossings.py, which read
        statuses from cut-down signoff outputs and fail on a missing or
        garbled one.
+
+6. Review of the quiescent and headroom step
+--------------------------------------------
+
+The load-adaptive amplifier, the smaller divider and the mended headroom
+check were reviewed as a plan against the landed netlists before they were
+built. The findings and their coverage are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18
+     - During a short fb is near 0, so the amplifier's net pull-down on the
+       gate equals its tail. An unbounded tail of I_pass / N raises the
+       current limit by 1 / (1 - 30/N), past 20 mA.
+     - serious
+     - The replica's current reaches the tail and the sink diode through
+       xmtl and xmsl, PMOS devices on pbias in series with the replica,
+       which cap the tail at 8 uA and the sinks at 25 uA, the fixed
+       amplifier's currents.
+     - short bench at 1.8 and 3.0 V at the three corners (short_current),
+       and at ff, -40 C, wcs and ss, 85 C, bcs outside CI.
+   * - DR-19
+     - On the wake ramp the slope is I_tail / Cc while the pass device
+       carries Cout dVOUT/dt, so a tail that follows the pass current runs
+       away at 1 nF until the limiter holds the gate.
+     - serious
+     - The same ceiling bounds the ramp at 8 uA / Cc.
+     - wake rows at 300 pF and the project row wake_overshoot_1nf at 1 nF
+       with both loads at every corner, which prints the peak input
+       current.
+   * - DR-20
+     - Forty-two equal divider units put the power-good thresholds at
+       1.1455 and 1.0957 V, and the rising one outside its row over 30
+       samples.
+     - major
+     - 112 units of 244 ohm (2 x 1.6 um), fb at 56, the rising tap at 59
+       (1.1390 V), the falling tap at 61 (1.1016 V) and the clamp tap at
+       53 (1.268 V), already in the schematic. The divider is drawn with
+       the pass device, in the whole-macro step.
+     - pg_rising_threshold and pg_falling_threshold with 30 samples at
+       every corner in CI on the schematic divider. Open: LVS of the drawn
+       talvo_pass.
+   * - DR-21
+     - The canary's extra drop of 235 kohm times a quarter of the reference
+       current is 0.374 V at ss, 85 C, bcs, so bgood rises only at 1.80 to
+       1.85 V there.
+     - major
+     - A 15-segment drop (0.168 V at ss, 85 C, bcs). The core itself
+       reached 0.9 of its current only at 1.61 V there, so it also changed:
+       Rc of 5 segments and a cascode of four 8/2 um devices, which let it
+       settle about 0.08 V lower. The canary's and comparator's N devices
+       went to 6/24 um to cut the trip spread.
+     - startup bench with 30 samples at ss, 85 C, bcs (bgood rises at
+       1.527 to 1.652 V on the schematic, 1.547 to 1.678 V on the drawn
+       bias), at ff, -40 C, wcs (1.144 to 1.251 V) and at slow_cold (1.268
+       to 1.377 V), with bgood_ratio 0.910 or more and current_ratio 0.982
+       or more (commit 1ff9dae); the project row ramp_bgood_input at every
+       corner in CI, and the crossing row crossing_wake_low_input.
+
+7. Fourth review
+----------------
+
+The landed design was run and its files read once more before the
+quiescent step. The findings and their coverage are listed in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-14
+     - bgood's canary asked for 1.80 to 1.85 V of input at ss, 85 C, bcs,
+       so the regulator did not wake there at 1.8 V, and on a 100 us ramp
+       pg rose at 1.73 V at ss, 85 C, wcs.
+     - major
+     - The canary of DR-21.
+     - ramp_bgood_input (at most 1.70 V, every corner, CI) and the
+       crossings configuration's crossing_wake_low_input (wake at ss, 85 C,
+       bcs, 1.8 V, both loads).
+   * - R-15
+     - The stability and psr benches find their operating point only
+       through ngspice's transient fallback, which can leave the bias in
+       any state, and the AC analysis then linearises that state.
+     - major
+     - Each AC bench prints bgood as a share of VIN and the distance of
+       VOUT from 1.20 V at its points, and checks that the pass device's gm
+       after each sweep matches the printed point within 1%. Nodesets were
+       not used, because the stability deck had already shown that they do
+       not change the fallback.
+     - project rows stability_awake, stability_awake_range, stability_vout,
+       stability_vout_range, psr_awake and psr_vout. With EN tied low the
+       psr bench printed a share of 7e-13 and 1200 mV, which fails both.
+   * - R-16
+     - The short bench's 5 mA and the loadstep bench's 0.5 mA were ideal
+       current sinks from t = 0, which pulled VOUT to about -0.5 V (-1.60 V
+       in the loadstep deck) before wake.
+     - minor
+     - The short bench loads the output with 240 ohm. The loadstep bench
+       keeps the load off until its idle step after READY. The model
+       bench's load step does the same.
+     - project rows short_wake_lowest and load_step_wake_lowest (at least
+       -0.05 V, every corner).
+   * - R-17
+     - The supply-rejection entry of signoff/pending gave 29.86 dB at 1 MHz
+       from commit 9c2fdaf, while the latest run read 29.30 dB.
+     - minor
+     - Each pending entry gives the figure of the latest run that made it,
+       with that run's commit.
+     - signoff/pending.

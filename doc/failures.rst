@@ -427,3 +427,82 @@ table with its cause and fix.
        limit was 50 ns.
      - A 40 ns step limit. The run then completes with the rising threshold
        at 1.1437 V, the same as at 25 and 35 ns within 0.1 mV.
+   * - With the canary's 35-segment drop, bgood never rose at 1.8 V at ss,
+       85 C with resistors bcs, and on a ramp to 2.4 V it rose at 1.809 V
+       (bias alone, schematic).
+     - The drop of 235 kohm times a quarter of the reference current is
+       0.37 V there, on top of a core that itself reached 0.9 of its
+       current only at 1.61 V.
+     - A 15-segment drop (0.168 V there) and a core that settles lower, below.
+   * - With the drop cut to 16 segments and the old core, bgood rose at
+       1.494 V at ss, 85 C, bcs with the core at 0.80 of its current, and at
+       0.78 to 0.88 of it at every other corner and crossing.
+     - At 1.6 V of input the core's cascode xm2k had 0.088 V across it and
+       the P mirror 0.30 V, both in triode, and the canary copies only the
+       cascode's branch.
+     - Rc went from 9 to 5 segments, which lowers ncas by 0.1 V, and xm2k
+       became four 8/2 um devices, which keeps kdrain and the reference
+       within 0.6%. Rc alone at 6 segments moved the reference by 2.3 to
+       4.7%.
+   * - A denser canary diode (6/16 um) left the trip at 1.716 V at ss, 85 C,
+       bcs, spread 1.663 to 1.750 V over 12 samples.
+     - The spread came mostly from the core's own mismatch, which the canary
+       tracks.
+     - The canary's and comparator's N devices went to 6/24 um. At 4/16 um
+       the worst bgood_ratio over 30 samples was 0.902.
+   * - With the canary and comparator P devices at 8/16 um, bgood read high
+       with no reference current near 0.68 to 0.71 V of input at ff, -40 C,
+       wcs in 4 of 30 samples.
+     - Their leakage lifted bsense.
+     - The P devices stay at L = 8 um.
+   * - Two mismatch samples of the startup bench (ff, -40 C, wcs sample 27
+       and slow_cold sample 16) stopped with timestep too small at a 20 ns
+       step limit.
+     - Not analysed further. The same sample stops with the old bias.
+     - A 10 ns step limit, which doubles the bench's time. trtol=1 cured one
+       of the two and maxord=2 neither.
+   * - On the first redrawn bias, bgood rose 2.8 to 3.9 us after EN, and one
+       of 30 extracted samples at ss, 85 C, bcs rose at 1.703 V.
+     - Miller coupling of 73 fF between bsense and bbad, its own inverter's
+       output, and 150 fF of bsense wiring.
+     - bsense takes the lowest track of each channel and the comparator sits
+       at the row ends, which cuts bsense to 80 fF. The worst extracted
+       sample then rises at 1.678 V.
+   * - On the drawn bias, bgood_ratio read 1.045 to 1.068.
+     - The switching of bgood couples a spike into the reference for about
+       0.3 us.
+     - The ratio is read 0.5 us before bgood's edge.
+   * - Under the planted start-up fault the startup bench crashed instead of
+       failing bias_startup on the extracted core.
+     - The bench's 0.5 us kick on pbias no longer started the extracted core.
+     - A 1.5 us kick, which starts it at all three corners and leaves the
+       normal runs unchanged to four or five digits.
+   * - The idle step at 15 us came about 1 us after READY at slow_cold.
+     - READY rises at 13.01 us there.
+     - The idle step starts at 16 us.
+   * - The distance of the AC benches' operating point from 1.20 V read as
+       not measured.
+     - signoff took a figure of 0.33 mV for a unit prefix.
+     - The figure is read as printed (as_printed).
+   * - The amplifier's new 0.3 um NMOS (xmad) failed the 0.09 um2 metal1
+       area rule at its drain and source.
+     - A 0.3 um drain keeps too little metal1 and has no room between its
+       gate contacts.
+     - A 0.25 x 0.6 um metal1 pad on each terminal's outer side.
+   * - With xmad in the bottom row and xmtl beside xmt, the replica node
+       carried 113 fF, 26.7 fF of it to sinkb.
+     - The replica's track ran beside sinkb.
+     - xmtl and xmsl follow xmbq, which puts the replica's track between the
+       decoupled ncasl and pcasl tracks (84.9 fF).
+   * - The model bench stopped at typical and slow_cold with "no
+       first-order lag fits" on sinkb (gain 2.22, worst error 55%).
+     - With the gate held, input ripple moves the replica's current, which
+       feeds the sink diode, so sinkb follows the input itself at low
+       frequency (4.2% of it) and not only the bias drive.
+     - sinkb is fitted as one lag of two inputs, the bias drive and the
+       replica's VSG, and the model carries both.
+   * - In the brownout bench at slow_cold the measure stopped with "expected
+       one sag", because READY had not risen before the sag at 14 us.
+     - READY rises at 14.01 us there, one clock later than before, because
+       the amplifier's floor current slows the first part of the soft start.
+     - The sag starts at 16 us.
