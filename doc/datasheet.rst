@@ -13,7 +13,10 @@ has been good for eight clocks of a 1 MHz clock.
 The reader's 10% ASK modulation dips VIN at every symbol. The error
 amplifier's PMOS cascode load is tied to VIN, so the pass gate sits a fixed
 source-gate voltage below VIN and follows each dip (supply-referenced gate
-drive). Cascode compensation keeps the loop fast for load steps.
+drive). Cascode compensation keeps the loop fast for load steps. The
+amplifier's tail and folding currents follow the load through a replica of
+the pass device, from a floor at no load to the full currents near 0.5 mA,
+so the regulator draws about 108 uA with no load (section 4).
 
 Every analog block is a hand-written sg13_hv transistor netlist in ``ip/``.
 The bias and the error amplifier are drawn by a Magic script
@@ -126,27 +129,29 @@ not been run since.
 4. Blocks
 ---------
 
-The blocks and their input currents at typical are given in the next table.
-The bias current is from the startup bench (extracted bias, run of commit
-9c2fdaf) and the divider's from its 6 kohm at 1.2 V. The amplifier and the
-power-good block share the rest of the quiescent current that the iq bench
-measures with no load (section 6), 296.3 uA in the run of commit f73d905
-on the extracted core.
+The blocks and their input currents at typical with no load are given in the
+next table. The currents were read by a copy of the iq bench with an ammeter
+in each block's VIN (schematic, commit 34c4235), whose total of 107.5 uA
+equals the iq bench's figure on the extracted core within 0.1 uA. The
+divider's share is its 27.1 kohm at 1.20 V, and the rest of talvo_pass's
+current is the current limit's reference branch.
 
 =========== ============================================================ ===========
 Block       Function                                                     VIN current
 =========== ============================================================ ===========
-talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    15.1 uA
+talvo_bias  5 uA beta multiplier in rppd with start-up and cascoded K    15.2 uA
             devices, EN inverter, headroom-checked bias-good flag with
-            a low-input hold, power-down switches (drawn, 17,524 um2)
-talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    about 81 uA
-            load, VIN-referenced PMOS cascode load, 3.6 pF cascode       with
-            compensation to VOUT, 0.45 pF VIN feed-forward, release      talvo_pg
-            clamp above 1.26 V (drawn, 66,408 um2)
-talvo_pass  600/0.4 um PMOS pass device, output current limit from a     200 uA
-            1/300 sense device, 6 kohm rppd divider with taps fb,
-            pg_rise, pg_fall and clamp
-talvo_pg    comparator of VREF against the tap its output selects,       see above
+            a low-input hold, power-down switches (drawn, 21,048 um2)
+talvo_ea    PMOS-input folded cascode with rppd-degenerated sinks and    36.6 uA
+            load, VIN-referenced PMOS cascode load, tail and sinks that
+            follow a 1/20 replica of the pass device from a floor of
+            1 uA and 5 uA to 8 uA and 25 uA, 3.6 pF cascode
+            compensation to VOUT, 0.45 pF VIN feed-forward, release
+            clamp above 1.27 V (drawn, 69,053 um2)
+talvo_pass  600/0.4 um PMOS pass device, output current limit from a     44.3 uA
+            1/300 sense device, 112-unit rppd divider of 27 kohm with    divider,
+            taps fb, pg_rise, pg_fall and clamp                          5.2 uA limit
+talvo_pg    comparator of VREF against the tap its output selects,       6.2 uA
             reset-dominant arm latch, output-collapse detector,
             VOUT-powered outputs
 talvo_seq   wake-up sequencer (SystemVerilog), VOUT domain               from VOUT
