@@ -506,3 +506,62 @@ table with its cause and fix.
      - READY rises at 14.01 us there, one clock later than before, because
        the amplifier's floor current slows the first part of the soft start.
      - The sag starts at 16 us.
+   * - With the 44 uA divider and the fixed amplifier, the no-load margin
+       with 1 nF fell to 38.3, 42.4 and 38.9 degrees at typical, slow_cold
+       and fast_hot (schematic).
+     - The no-load pass gm is only 0.9 mS, which pulls the second pole
+       below the crossover.
+     - The amplifier's tail and sinks follow the load from a floor (the
+       adaptive bias), which keeps the no-load crossover with 1 nF at
+       0.49 MHz at fast_hot.
+   * - With the limiters at the replica's source, the adaptive current
+       reached only 2.1 of its 4 uA at 0.5 mA.
+     - The limiter's triode drop cut the replica's VSG while the replica ran
+       in weak inversion.
+     - The limiters sit at the replica's drain.
+   * - Two separate 6.7 um replicas reached only 95% of the ceiling at 5 mA.
+     - Each replica's triode drop lowered its limiter's VSG.
+     - One shared 30 um replica feeds both limiters.
+   * - With a tail floor of 2.7 to 4.2 uA at fast_hot, the margin with 1 nF
+       at no load was 43.5 to 48.5 degrees.
+     - The replica's own no-load current added to the floor.
+     - A floor of 0.2 P units and a 0.3 um dump on nbias that takes the
+       replica's first 1 uA to gnd.
+   * - With a 0.6 um dump and the limiters' wells on the replica node, the
+       margin read -12.6 degrees.
+     - The replica node fell to gnd and forward-biased the tail's and
+       sinkb's junctions.
+     - The limiters' wells are tied to vin and the dump is 0.3 um.
+   * - The release peaks rose 15 to 17 mV with the new divider.
+     - The clamp tap moved from 1.26 to 1.268 V.
+     - xmqb is 10% narrower than xmqa, which offsets the preamplifier by
+       about 3.6 mV. With the 10 um steering pair that offset let 11 mV
+       through at 5 mA at fast_hot, so the pair is 20 um (2 mV). A 40 um
+       pair leaked 0.5 mV but was slower at slow_cold.
+   * - A 0.16 V drop on the load's cascode bias (xrbp 60 um) gained 1.1
+       degrees at 5 mA but raised the slow_cold release peaks by 11 to
+       16 mV.
+     - The gate rose less freely on a release.
+     - 0.2 V (75 um), which gains 0.4 degrees.
+   * - The regulation bench stopped at fast_hot with VOUT still moving
+       0.388 mV in the 0.5 us check after the step to 1 mA.
+     - The adaptive current raises the cascodes' VGS, so f1 and f2 fall about
+       50 mV and their Cgs kicks ncasl down by 8.6 mV. ncasl recovers through
+       about 98 kohm and 4 pF, and f2 drags VOUT along through Cc. A 2 pF
+       ncasl decoupling left 0.391 mV, 1 pF passed but took the 1 nF margin
+       to 48.8 degrees, and a 10 uA ncasl branch cost 5 uA.
+     - 0.1 pF from sinkb, which rises with the sink current, into ncasl
+       cancels most of the kick, and the 1 nF margin rises to 58.2 degrees.
+   * - On the drawn amplifier the release to no load peaked at 1.3101 V at
+       slow_cold, against 1.2711 V on the schematic (loadstep bench, commit
+       60b3cd3).
+     - The clamp's wiring (0.29 pF on qa, qb and its outlet nets, with qa
+       and qb side by side for 174 um on metal4) delays the clamp, which at
+       the floor current must carry the release. Deleting it from the
+       extraction gives 1.2745 V. A higher sink floor made it worse (xmsb
+       1.6 um 1.3215 V), more clamp gain did nothing (xmqf 24 um), and an
+       earlier threshold (xmqb 17 um, 1.2946 V) let the clamp conduct at
+       5 mA at fast_hot, where the margin with 1 nF fell to 19.2 degrees.
+     - Not mended. xmqb stays at 18 um and the row stands in
+       signoff/pending. The clamp's resistors beside its rows and separate
+       qa and qb columns are the next step.
