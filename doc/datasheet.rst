@@ -115,7 +115,7 @@ Condition           Range               Note
 Input (VIN)         1.8 to 3.0 V        10% ASK dips at 106 kbit/s
 Temperature         -40 to 85 C
 Load                0 to 5 mA
-Output capacitor    300 pF              cap_cmim, on chip (section 5.3)
+Output capacitor    300 pF              cap_cmim, on chip (section 5.4)
 Reference (VREF)    0.6 V               through 10 kohm
 Clock (CLK)         1 MHz               VOUT level
 =================== =================== ==========================================
@@ -124,7 +124,9 @@ The sign-off corners are typical (tt, 27 C, 2.4 V), slow_cold (ss, -40 C,
 1.8 V, resistors, capacitors and HBTs wcs) and fast_hot (ff, 85 C, 3.0 V,
 bcs). The crossings of these ranges are recorded in ``doc/crossings.rst``.
 They were run before bgood's low-input hold was added to the bias and have
-not been run since.
+not been run as a whole since. The startup bench, the wake-up at 1.8 V and
+the short bench have been run at single crossings since (sections 5 and
+5.3).
 
 4. Blocks
 ---------
@@ -173,7 +175,31 @@ READY clears at the second of two consecutive low reads of pg, and at once
 when EN falls. A dip that holds pg low for less than one clock period never
 clears it.
 
-5.1 Release clamp
+bgood rises only once the reference core has room to settle. Its headroom
+check is a quarter-scale copy of the core's degenerated branch with 15
+resistor segments more in its stack (0.168 V at ss, 85 C, resistors bcs),
+so bgood rises at 1.70 V of input or less at every corner and crossing.
+
+5.1 Load-adaptive amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With no load the pass device carries only the divider's 44 uA, and its low
+transconductance pulls the loop's second pole down, most with 1 nF at the
+output. The amplifier's tail and folding sinks therefore follow the load. A
+replica of the pass device at 1/20 (xmar) feeds the tail and the sink diode
+through two PMOS devices on pbias (xmtl, xmsl), which saturate at the
+fixed amplifier's currents, so the tail runs from a floor of about 1.6 uA at
+no load to 8 uA, and each sink from about 7 uA to 25 uA (typical). The
+currents reach 81 to 90% of the ceiling at 0.5 mA and 96 to 98% at 5 mA.
+The ceiling also bounds the current limit and the wake-up ramp, which
+would otherwise grow with the pass current. With no load and 1 nF the loop
+crosses over at 0.49 MHz at fast_hot (stability bench, schematic, commit
+ca4b921).
+
+A tag's core mostly wakes from idle, so the load-step bench also steps the
+load from no load to 5 mA with 100 ns edges at 1.8 V input, after READY.
+
+5.2 Release clamp
 ~~~~~~~~~~~~~~~~~
 
 On a load release the amplifier lifts the pass gate only at its load's
@@ -200,7 +226,7 @@ With 30 mismatch samples at fast_hot the peaks read 1.2336 to 1.2770 V and
 peaked at 1.3044 V (slow_cold), 1.3148 V (typical) and 1.3253 V (fast_hot) on
 the extracted core of commit c35d87b.
 
-5.2 Output current limit and recovery
+5.3 Output current limit and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A sense device at 1/300 of the pass device fills a share of the reference
@@ -237,7 +263,7 @@ at commit 3d3f898). At that second crossing the regulator does not wake at
 1.8 V, because bgood's headroom check asks for 1.80 to 1.85 V of input
 there. The case is listed in ``signoff/pending``.
 
-5.3 Output capacitor
+5.4 Output capacitor
 ~~~~~~~~~~~~~~~~~~~~
 
 The loop is stable from 200 pF to 1 nF of output capacitance. The phase
@@ -251,11 +277,14 @@ No load, 200 pF / 1 nF          67.9 / 52.4       65.9 / 55.6       69.3 / 48.6
 5 mA, 200 pF / 1 nF             49.9 / 70.4       47.5 / 67.9       55.6 / 72.1
 =============================== ================= ================= =================
 
-The load step and the wake-up have been run at 300 pF only. With a fixed
-excess charge the release peak grows as 1/Cout, so at 200 pF the release
-peaks may come closer to 1.30 V than the table of section 5.1 shows. Until
-those runs are made, the range in which every row is shown to hold is 300 pF
-for the transient rows and 200 pF to 1 nF for the phase margin.
+The wake-up is run at 300 pF and at 1 nF, where the tail's ceiling holds the
+ramp at 8 uA over Cc and the input draws its peak current while the output
+charges (row wake_overshoot_1nf, section 6). The load step has been run at
+300 pF only. With a fixed excess charge the release peak grows as 1/Cout, so
+at 200 pF the release peaks may come closer to 1.30 V than the table of
+section 5.2 shows. Until those runs are made, the range in which every row
+is shown to hold is 300 pF for the load-step rows, 300 pF to 1 nF for the
+wake-up and 200 pF to 1 nF for the phase margin.
 
 6. Electrical characteristics
 -----------------------------

@@ -25,6 +25,10 @@ holds (supply-referenced gate drive).
  CLK 1 MHz ───────────────────────────────► talvo_seq (SystemVerilog) ──────┴─► READY
 ```
 
+The amplifier's tail and folding currents follow the load through a replica
+of the pass device, from a floor at no load to their full values near
+0.5 mA, so the regulator draws about 108 uA with no load.
+
 talvo_bias and talvo_ea are drawn by `layout/core.tcl` and simulated from
 their extracted layouts in every bench. talvo_pass and talvo_pg are still
 simulated from their schematics, with estimated wire loads.
@@ -84,6 +88,21 @@ in LVS. The crossings of the corner ranges and the worst-offset run, made
 outside CI by `make crossings`, are recorded in `doc/crossings.rst` (run
 before bgood's low-input hold was added to the bias, and not run since), and the
 pin levels, made by `make pins`, in `doc/pins.rst`.
+
+## Quiescent current
+
+With no load at typical the regulator draws 107.5 uA (iq bench, extracted
+bias and amplifier), against 303.4 uA before the amplifier followed the
+load. The next table gives where it goes, read by a copy of the iq bench with
+an ammeter in each block's VIN (schematic, commit 34c4235).
+
+| Block | Current | Where it goes |
+|---|---|---|
+| talvo_pass | 44.3 uA | the 27 kohm divider, the pass device's minimum load |
+| talvo_pass | 5.2 uA | the current limit's reference branch and sense device |
+| talvo_ea | 36.6 uA | tail and sinks at their floor (about 15 uA), cascode bias (10 uA), release clamp (10.5 uA), replica dump (1 uA) |
+| talvo_bias | 15.2 uA | reference, start-up, headroom check and bias-good flag |
+| talvo_pg | 6.2 uA | comparator, decision logic and collapse detector |
 
 ## Planted faults
 
