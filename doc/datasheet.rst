@@ -255,13 +255,12 @@ Peak after the short            1.1998 V          1.1996 V          1.1981 V
 Clocks from pg to READY         9                 9                 9
 =============================== ================= ================= =================
 
-At the limit's crossings, on the schematic, the short current is 10.22 mA
-(1.8 V) and 10.05 mA (3.0 V) at ff, -40 C with resistors wcs, and 17.04 mA
-(3.0 V) at ss, 85 C with resistors bcs (``signoff sim
-crossings/talvo_crossings.toml --schematic short --corner NAME --samples 0``
-at commit 3d3f898). At that second crossing the regulator does not wake at
-1.8 V, because bgood's headroom check asks for 1.80 to 1.85 V of input
-there. The case is listed in ``signoff/pending``.
+At the limit's crossings, on the schematic, the short current is 10.05 mA
+(1.8 V) and 9.88 mA (3.0 V) at ff, -40 C with resistors wcs, and 15.88 mA
+(1.8 V) and 16.66 mA (3.0 V) at ss, 85 C with resistors bcs, with the
+output back at 1.1994 V or less and READY 9 clocks after pg (``signoff sim
+crossings/talvo_crossings.toml short --corner ss_hot_bcs,ff_cold_wcs
+--schematic --samples 0`` at commit 896a029).
 
 5.4 Output capacitor
 ~~~~~~~~~~~~~~~~~~~~
@@ -353,7 +352,13 @@ that makes its loop: the input pair's transconductance into a folding node,
 Cc from VOUT into that node, the gate node with its capacitance to VIN (the
 supply path) and to VOUT, a slew current, the pass device as a large-signal
 current of its source-gate and source-drain voltages, and the quiescent
-current. Its parameters come from block simulations that the model testbench
+current. The amplifier's currents, transconductances and output conductances
+follow a replica of the pass device on the amplifier's output, by a share
+that runs from a floor to 1 at the fit's 5 mA point with a knee of fitted
+sharpness. The share is fitted to the amplifier's output-current swing with
+the gate and the output held, at 13 pass currents from 10 uA to 5.5 mA, and
+the quiescent current's adaptive part to the input current at no load and at
+0.5 mA. Its parameters come from block simulations that the model testbench
 runs at each corner (``python3 -m talvo.modelbench``).
 
 The rows ``model_agreement``, ``model_supply_rejection_stretch`` and

@@ -396,7 +396,8 @@ built. The findings and their coverage are listed in the next table.
        which cap the tail at 8 uA and the sinks at 25 uA, the fixed
        amplifier's currents.
      - short bench at 1.8 and 3.0 V at the three corners (short_current),
-       and at ff, -40 C, wcs and ss, 85 C, bcs outside CI.
+       and at ff, -40 C, wcs (10.05 and 9.88 mA) and ss, 85 C, bcs (15.88
+       and 16.66 mA) outside CI (schematic, commit 896a029).
    * - DR-19
      - On the wake ramp the slope is I_tail / Cc while the pass device
        carries Cout dVOUT/dt, so a tail that follows the pass current runs
