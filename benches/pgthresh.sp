@@ -50,10 +50,12 @@ save vout pg rst_n pgh rsh
 * Slow sweep, 1.00 to 1.25 to 1.00 V
 * ------------------------------------------------------------------------------
 
-* 40 ns step limit. With the drawn bias 4 of 90 runs stalled at the rising
+* 30 ns step limit. With the drawn bias 4 of 90 runs stalled at the rising
 * trip with 100 ns, and with the clamp tap, the current limit and the
-* collapse detector added one (typical, sample 6) stalled at 50 ns.
-tran 20n 290u 0 40n
+* collapse detector added one (typical, sample 6) stalled at 50 ns. With the
+* adaptive amplifier and the mended canary one (fast_hot, sample 4) stalled
+* at 40 ns, 88.9 us into the sweep.
+tran 20n 290u 0 30n
 let t_rise = -1
 let t_fall = -1
 let rst_end = -1

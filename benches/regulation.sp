@@ -21,8 +21,10 @@ xrst  rst_n 0 cparasitic c=10f
 * fly lags the static curve by about 9 mV at light load, where the loop's
 * output impedance is inductive. The first hold runs to 8 us, because at
 * slow_cold some mismatch samples still ramp up 5.5 us after the enable edge
-* (all 30 were within 0.12 mV of their 10 us value at 7 us).
-iload vout 0 pwl(0 0 8u 0 8.5u 1m 10u 1m 10.5u 2.5m 12u 2.5m 12.5u 5m 14u 5m)
+* (all 30 were within 0.12 mV of their 10 us value at 7 us). The 1 mA hold
+* is 2.5 us, because the amplifier's bias rises from its floor there and 17
+* of 90 slow_cold samples still moved 0.30 to 0.36 mV in 0.5 us after 1.5 us.
+iload vout 0 pwl(0 0 8u 0 8.5u 1m 11u 1m 11.5u 2.5m 13u 2.5m 13.5u 5m 15u 5m)
 
 .control
 set num_threads=1
@@ -31,9 +33,9 @@ save v(vout)
 * halve the bench's time, but each stalled one of the 270 mismatch runs with
 * timestep too small during the wake-up, with bgood's hold then drawn as one
 * 50 um device, and 10 ns stalled two before the 1 Tohm shunt was set.
-tran 5n 14u uic
+tran 5n 15u uic
 let tlast = time[length(time) - 1]
-if tlast < 13.99u
+if tlast < 14.99u
   echo "regulation: the transient stopped at $&tlast s"
   quit 1
 end
@@ -42,7 +44,7 @@ end
 * the mean of the 0.5 us before that may differ by 0.3 mV at most. A failed
 * measure keeps the value set here and stops the deck.
 let unset = -999
-foreach ends 8u 10u 12u 14u
+foreach ends 8u 11u 13u 15u
   let settled = unset
   let earlier = unset
   let tend = $ends

@@ -198,6 +198,21 @@ ca4b921).
 
 A tag's core mostly wakes from idle, so the load-step bench also steps the
 load from no load to 5 mA with 100 ns edges at 1.8 V input, after READY.
+The amplifier starts that step at its floor, so the output dips further than
+on the 0.5 to 5 mA step and pg falls briefly, but its low pulse stays far
+shorter than the 0.8 us that two clock edges need, and READY holds. The
+figures are given in the next table (loadstep bench at 1.8 V and iq bench,
+sign-off run of commit f83ea5d, extracted bias and amplifier; the quiescent
+current at slow_cold and fast_hot from the iq bench at commit 2959cdc).
+
+=============================== ================= ================= =================
+Figure                          typical           slow_cold         fast_hot
+=============================== ================= ================= =================
+Undershoot, no load to 5 mA     155.2 mV          132.7 mV          178.1 mV
+Longest pg low pulse            0.195 us          0.185 us          0.175 us
+READY falling edges             0                 0                 0
+Quiescent current, no load      107.5 uA          87.2 uA           134.2 uA
+=============================== ================= ================= =================
 
 5.2 Release clamp
 ~~~~~~~~~~~~~~~~~
@@ -208,23 +223,29 @@ clamp in the amplifier compares a divider tap with VREF and adds to that
 current in proportion to the overshoot. The added current is drawn from a
 replica of the pass device, so it fades as the pass device turns off and
 never leaves the output falling. At the regulation point the clamp is off
-and draws its preamplifier's 10 uA and about 2.7 uA in its replicas. The
+and draws its preamplifier's 10 uA and under 1 uA in its replicas. The
 release peaks and the lowest output after a release are given in the next
-table (loadstep bench at 1.8 V, sign-off run of commit 5994df6, extracted bias and amplifier).
+table (loadstep bench at 1.8 V, sign-off run of commit f83ea5d, extracted
+bias and amplifier).
 
 =============================== ================= ================= =================
 Figure                          typical           slow_cold         fast_hot
 =============================== ================= ================= =================
-Peak, 5 to 0.5 mA release       1.2551 V          1.2734 V          1.2459 V
-Peak, 5 mA to no-load release   1.2665 V          1.2878 V          1.2605 V
-Lowest output after a release   1.1992 V          1.1998 V          1.1983 V
+Peak, 5 to 0.5 mA release       1.2660 V          1.2894 V          1.2489 V
+Peak, 5 mA to no-load release   1.2847 V          1.3101 V          1.2553 V
+Lowest output after a release   1.1684 V          1.1923 V          1.1774 V
 =============================== ================= ================= =================
 
-With 30 mismatch samples at fast_hot the peaks read 1.2336 to 1.2770 V and
-1.2540 to 1.2950 V and the lowest output 1.1838 V (loadstep bench with
-``--samples 30`` at commit d105600). Without the clamp the release to no load
-peaked at 1.3044 V (slow_cold), 1.3148 V (typical) and 1.3253 V (fast_hot) on
-the extracted core of commit c35d87b.
+The release to no load misses its 1.30 V row at slow_cold on the drawn
+amplifier, against 1.2711 V on the schematic (commit ca4b921). At the
+amplifier's floor the clamp carries most of the release, and the drawn
+clamp's wiring (0.29 pF on its preamplifier outputs and outlet nets) delays
+it by enough to cost about 36 mV. The row stands in ``signoff/pending``
+with its attempts. The 30-sample release run at fast_hot has not been made
+with the adaptive amplifier. With the fixed amplifier it read 1.2336 to
+1.2770 V and 1.2540 to 1.2950 V (commit d105600), and without the clamp the
+release to no load peaked at 1.3044 to 1.3253 V (extracted core of commit
+c35d87b).
 
 5.3 Output current limit and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -245,13 +266,13 @@ crossings) a detector in the VIN domain resets the arm latch, which holds
 rst_n low until pg rises again. The sequencer, which runs from VOUT and loses
 its state, then restarts from reset. The short-circuit figures are given in
 the next table (short bench, a 1200 um kit NMOS from VOUT to ground for
-10 us at a 5 mA load, sign-off run of commit 5994df6).
+10 us with a 240 ohm load, sign-off run of commit f83ea5d).
 
 =============================== ================= ================= =================
 Figure                          typical           slow_cold         fast_hot
 =============================== ================= ================= =================
-Short current (mA), 1.8 / 3.0 V 12.94 / 12.74     11.36 / 11.16     15.11 / 14.96
-Peak after the short            1.1998 V          1.1996 V          1.1981 V
+Short current (mA), 1.8 / 3.0 V 12.90 / 12.68     11.33 / 11.13     15.08 / 14.88
+Peak after the short            1.1995 V          1.1993 V          1.1976 V
 Clocks from pg to READY         9                 9                 9
 =============================== ================= ================= =================
 
@@ -266,14 +287,14 @@ crossings/talvo_crossings.toml short --corner ss_hot_bcs,ff_cold_wcs
 ~~~~~~~~~~~~~~~~~~~~
 
 The loop is stable from 200 pF to 1 nF of output capacitance. The phase
-margins at both ends are given in the next table (stability bench, sign-off run of commit 5994df6,
-extracted bias and amplifier).
+margins at both ends are given in the next table (stability bench, sign-off
+run of commit f83ea5d, extracted bias and amplifier).
 
 =============================== ================= ================= =================
 Phase margin (deg)              typical           slow_cold         fast_hot
 =============================== ================= ================= =================
-No load, 200 pF / 1 nF          67.9 / 52.4       65.9 / 55.6       69.3 / 48.6
-5 mA, 200 pF / 1 nF             49.9 / 70.4       47.5 / 67.9       55.6 / 72.1
+No load, 200 pF / 1 nF          67.8 / 62.1       64.5 / 65.7       70.5 / 57.7
+5 mA, 200 pF / 1 nF             51.1 / 71.5       48.7 / 69.2       56.5 / 72.6
 =============================== ================= ================= =================
 
 The wake-up is run at 300 pF and at 1 nF, where the tail's ceiling holds the
