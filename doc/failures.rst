@@ -565,3 +565,20 @@ table with its cause and fix.
      - Not mended. xmqb stays at 18 um and the row stands in
        signoff/pending. The clamp's resistors beside its rows and separate
        qa and qb columns are the next step.
+   * - In the sign-off run of commit f83ea5d, 17 of the 90 slow_cold
+       regulation runs stopped with the output still moving 0.30 to 0.36 mV
+       in the 0.5 us check at the end of the 1 mA plateau, so
+       output_voltage had no value.
+     - From no load the amplifier's bias rises from its floor at the step to
+       1 mA, and the cascode bias settles with it, which a 1.5 us hold did
+       not cover on the drawn amplifier at -40 C.
+     - The 1 mA plateau is held for 2.5 us. Samples 1 to 10 at slow_cold and
+       1.8 V, among them the failed 5, 8 and 10, then settle and read 1.1948
+       to 1.2041 V over the four loads.
+   * - In the same run one of 90 power-good sweeps (fast_hot, sample 4)
+       stopped with timestep too small at node vin, 88.9 us into the sweep,
+       so both threshold rows had no value.
+     - Not analysed further. The sweep's step limit was 40 ns.
+     - A 30 ns step limit. Samples 1 to 4 at fast_hot then complete, with
+       sample 4 at 1.1370 to 1.1446 V rising and 1.0991 to 1.1064 V falling
+       over the four samples.
