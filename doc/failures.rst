@@ -579,6 +579,5 @@ table with its cause and fix.
        stopped with timestep too small at node vin, 88.9 us into the sweep,
        so both threshold rows had no value.
      - Not analysed further. The sweep's step limit was 40 ns.
-     - A 30 ns step limit. Samples 1 to 4 at fast_hot then complete, with
-       sample 4 at 1.1370 to 1.1446 V rising and 1.0991 to 1.1064 V falling
-       over the four samples.
+     - A 30 ns step limit. Samples 1 to 4 at fast_hot then complete (rising
+       1.1370 to 1.1446 V, falling 1.0991 to 1.1064 V).
