@@ -386,7 +386,7 @@ The rows ``model_agreement``, ``model_supply_rejection_stretch`` and
 ``model_psr_agreement`` of section 6 come from the model, as do the
 keyed-rail record and the dashed rejection curves of section 7. The model's
 figures at each corner, from the model bench of the sign-off run of commit
-9c2fdaf (``signoff run signoff/talvo.toml``, bias and amplifier extracted),
+f83ea5d (``signoff run signoff/talvo.toml``, bias and amplifier extracted),
 are given in the next table. The transistor columns come from the same bench,
 which steps and sweeps the closed regulator at 1.8 V input.
 
@@ -395,16 +395,20 @@ Corner     Undershoot (mV),     Error (%) Rejection at 1 MHz  Diff.     Model ph
            model / transistors            (dB), model /       (dB)      margin (deg),
                                           transistors                   0 / 5 mA
 ========== ==================== ========= =================== ========= ================
-typical    85.3 / 83.4          2.23      33.19 / 33.38       0.19      63.2 / 53.8
-slow_cold  77.0 / 75.5          2.02      30.32 / 33.16       2.84      63.3 / 48.6
-fast_hot   92.9 / 90.5          2.66      32.28 / 29.86       2.42      61.9 / 60.2
+typical    98.2 / 98.0          0.13      30.46 / 29.71       0.75      65.2 / 55.9
+slow_cold  87.6 / 87.8          0.21      30.37 / 30.78       0.40      62.4 / 50.6
+fast_hot   102.9 / 107.6        4.36      26.93 / 27.82       0.89      66.6 / 61.4
 ========== ==================== ========= =================== ========= ================
 
-The fitted pass-device current stays within 0.38% of its DC sweep at every
-corner. The rejection at 1 MHz is a near-cancellation of the supply paths
-through the pass gate and the bias nodes, so it is the figure that the
-model follows least closely, and the slow_cold difference is 0.16 dB inside
-its 3 dB row.
+The fitted pass-device current stays within 0.57% of its DC sweep at every
+corner, and the adaptive share within 9.8% of the measured swing. The share
+with no load is 0.21 to 0.24. The rejection at 1 MHz is a
+near-cancellation of the supply paths through the pass gate and the bias
+nodes, so it is the figure that the model follows least closely. At 1 kHz
+the model reads 65.4 and 60.2 dB with no load at typical and slow_cold
+against the transistors' 77.0 and 75.1 dB, and only 21.4 dB at fast_hot
+against 82.1 dB (same run), which no row holds yet. The model's
+low-frequency supply path is therefore not to be used at fast_hot.
 
 9. Sequencer
 ------------
