@@ -499,21 +499,25 @@ and current injections and reads the margin at the last 0 dB crossing.
 12. Open items
 --------------
 
-Every row of the specification and of the project is met in the run of
-section 6, at every corner. The supply-rejection stretch aim of 30 dB at
-1.8 V is missed: 29.30 dB at 1 MHz (fast_hot) and 23.16 dB at the worst
-point from 100 Hz to 10 MHz (slow_cold). The pass device's gds against the
-output capacitor (at 10 MHz) and the loop's peaking near its crossover set
-the worst points. It stands in ``signoff/pending`` with its five attempts.
-The model's own rejection at 1 MHz met its stretch row with 30.32 dB at
-slow_cold until the input tail and the divider current were changed for the
-output-capacitor range, and now reads 27.05 dB at fast_hot.
+Every row of the specification is met in the run of section 6 at every
+corner, with the regulation and power-good benches as corrected after that
+run (``doc/failures.rst``). The project's row on the release to no load
+misses at slow_cold on the drawn amplifier (1.3101 V against 1.30 V,
+section 5.2) and stands in ``signoff/pending`` with its attempts. The
+supply-rejection stretch aim of 35 dB at 1 MHz and 25 dB from 100 Hz to
+10 MHz at 1.8 V is missed: 27.83 dB at 1 MHz (fast_hot) and 22.66 dB at the
+worst point (slow_cold). With no load the amplifier sits at its floor, so
+the gate follows the input less closely at 1 MHz than at 5 mA, and the loop's
+peaking near its crossover and the pass device's gds against the output
+capacitor at 10 MHz set the worst points. The model's own rejection at
+1 MHz reads 26.93 dB at fast_hot against its 30 dB stretch row, and its
+rejection below 10 kHz is not yet fitted (section 8).
 
 The corner crossings were run before bgood's low-input hold was added and
-were not run again, apart from the short bench at the limit's two crossings
-(section 5.2). At ss, 85 C with resistors bcs the regulator does not wake at
-1.8 V. The load step, wake-up and short at 200 pF and 1 nF were not run
-(section 5.3). The sequencer flow's figures exclude KLayout's density rules
-(section 9). Noise was not simulated. The whole CI run of commit 5994df6 took 45 min 39 s
-on 8 cores (315 CPU minutes), above the 37 minutes of the run before the
-clamp and the limit.
+were not run again as a whole, apart from the startup, wake-up and short
+benches at single crossings (sections 5 and 5.3). The load step and the short
+at 200 pF and 1 nF and the wake-up at 200 pF were not run (section 5.4). The
+30-sample release run at fast_hot was not made with the adaptive amplifier.
+The sequencer flow's figures exclude KLayout's density rules (section 9).
+Noise was not simulated. The whole CI run's time is listed in
+``signoff/pending``.
