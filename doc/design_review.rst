@@ -272,7 +272,11 @@ next table.
        load and 1.2458 to 1.2734 V to 0.5 mA, against 1.3044 to 1.3253 V
        and up to 1.2993 V on the extracted core of commit c35d87b, and the
        lowest output 1.1983 V. With 30 samples at fast_hot they read 1.2540 to 1.2950 V
-       and 1.2336 to 1.2770 V, and the lowest output 1.1838 V.
+       and 1.2336 to 1.2770 V, and the lowest output 1.1838 V. With the
+       adaptive amplifier drawn they read 1.2553 to 1.3101 V to no load
+       (missed at slow_cold, listed in pending) and 1.2489 to 1.2894 V to
+       0.5 mA, and the lowest output 1.1684 V (sign-off run of commit
+       f83ea5d).
    * - DR-13
      - The output-capacitor range rested on phase margin alone, and the
        no-load margin with 1 nF fell to 42.6 degrees at fast_hot (stability
