@@ -499,8 +499,12 @@ and current injections and reads the margin at the last 0 dB crossing.
 12. Open items
 --------------
 
-In the run of section 6 every row of the specification is met at every
-corner except output_voltage, which had no value there, as had the
+The tables of section 6 are still those of the sign-off run of commit
+5994df6, before the adaptive amplifier, because ``make tables`` refuses a
+run in which a row that is not pending has no figure. In the sign-off run
+of commit f83ea5d, which the figures of sections 5 and 8 come from, every
+row of the specification is met at every corner except output_voltage,
+which had no value there, as had the
 power-good threshold rows: 17 of the 90 slow_cold regulation runs had not
 settled within their 1 mA plateau and one power-good sweep stalled. Both
 benches were corrected after that run (``doc/failures.rst``), and the
