@@ -92,8 +92,10 @@ pin levels, made by `make pins`, in `doc/pins.rst`.
 ## Quiescent current
 
 With no load at typical the regulator draws 107.5 uA (iq bench, extracted
-bias and amplifier), against 303.4 uA before the amplifier followed the
-load. The next table gives where it goes, read by a copy of the iq bench with
+bias and amplifier, sign-off run of commit f83ea5d), against 303.4 uA before
+the amplifier followed the load. On a step from no load to 5 mA at 1.8 V the
+output dips by 132.7 to 178.1 mV over the three corners (fast_hot the
+deepest), pg falls for at most 0.195 us and READY holds (same run). The next table gives where it goes, read by a copy of the iq bench with
 an ammeter in each block's VIN (schematic, commit 34c4235).
 
 | Block | Current | Where it goes |
@@ -145,7 +147,12 @@ Yosys, OpenROAD and the stock OpenROAD flow scripts under `FLOW_HOME` (for the
 sequencer), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages
 pinned in `requirements.txt`, and `signoff`, the sign-off command of this
 machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-The run of commit 5994df6 gave SIGNOFF PASS for both configurations. The
+The run of commit 5994df6 gave SIGNOFF PASS for both configurations, and
+the results table above is still its own. The run of commit f83ea5d, with
+the adaptive amplifier, gave SIGNOFF FAIL, because output_voltage and the
+power-good thresholds had no value (the two benches were corrected after it,
+see `doc/failures.rst`), and it stopped before the drawn core's
+configuration. The
 supply-rejection stretch aim, which gates nothing, is still missed and stands
 in `signoff/pending` with its attempts.
 
