@@ -495,3 +495,14 @@ table.
      - Each pending entry gives the figure of the latest run that made it,
        with that run's commit.
      - signoff/pending.
+
+The supply-rejection stretch aim rose to 35 dB at 1 MHz and 25 dB from
+100 Hz to 10 MHz in this step, and it is missed: 27.83 dB at 1 MHz
+(fast_hot) and 22.66 dB at the worst point (slow_cold), psr bench of the
+sign-off run of commit f83ea5d. At 1 MHz the no-load case now limits. There
+the amplifier sits at its floor, so the gate's VSG ripple is 8 to 10% of the
+input ripple against 3.3% at 5 mA (schematic, commit ca4b921), and the
+input reaches VOUT through the part of the gate's capacitance that is not
+tied to VIN and through the pass device's gds. The worst point of the sweep
+is still set at 5 mA, by the loop's peaking near its crossover. No attempt
+on the rejection was made in this step.
