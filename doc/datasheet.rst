@@ -508,10 +508,10 @@ which had no value there, as had the
 power-good threshold rows: 17 of the 90 slow_cold regulation runs had not
 settled within their 1 mA plateau and one power-good sweep stalled. Both
 benches were corrected after that run (``doc/failures.rst``), and the
-corrected benches were run only on regulation samples 1 to 10 at slow_cold
-and 1.8 V (1.1948 to 1.2041 V), 1 to 25 at 2.4 V (1.1892 to 1.2079 V) and
-1 to 28 at 3.0 V (1.1885 to 1.2082 V), and on power-good samples 1 to 4 at
-fast_hot, where they met their rows. The project's row on the release to no load
+corrected benches were run only on regulation samples 1 to 25 at slow_cold
+and 1.8 V (1.1899 to 1.2077 V), 1 to 25 at 2.4 V (1.1892 to 1.2079 V) and
+1 to 28 at 3.0 V (1.1885 to 1.2082 V), which hold all 17 that failed, and on
+power-good samples 1 to 4 at fast_hot, where they met their rows. The project's row on the release to no load
 misses at slow_cold on the drawn amplifier (1.3101 V against 1.30 V,
 section 5.2) and stands in ``signoff/pending`` with its attempts. The
 supply-rejection stretch aim of 35 dB at 1 MHz and 25 dB from 100 Hz to

@@ -572,10 +572,10 @@ table with its cause and fix.
      - From no load the amplifier's bias rises from its floor at the step to
        1 mA, and the cascode bias settles with it, which a 1.5 us hold did
        not cover on the drawn amplifier at -40 C.
-     - The 1 mA plateau is held for 2.5 us. Samples 1 to 10 at slow_cold and
-       1.8 V, 1 to 25 at 2.4 V and 1 to 28 at 3.0 V then settle and read
-       1.1948 to 1.2041 V, 1.1892 to 1.2079 V and 1.1885 to 1.2082 V over the
-       four loads.
+     - The 1 mA plateau is held for 2.5 us. Samples 1 to 25 at slow_cold and
+       1.8 V and 2.4 V and 1 to 28 at 3.0 V, which hold all 17 that failed,
+       then settle and read 1.1899 to 1.2077 V, 1.1892 to 1.2079 V and
+       1.1885 to 1.2082 V over the four loads.
    * - In the same run one of 90 power-good sweeps (fast_hot, sample 4)
        stopped with timestep too small at node vin, 88.9 us into the sweep,
        so both threshold rows had no value.
