@@ -118,15 +118,13 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         end
     endfunction
 
-    // adaptive share at a replica current, 1 at the fit's own current
-    analog function real bias_share;
+    // bias level at a replica current, rising from bfloor and saturating at 1
+    analog function real bias_level;
         input current;
-        real current, ratio, knee, fit;
+        real current, ratio;
         begin
             ratio      = max(current, 0) / ibknee;
-            knee       = ratio / pow(1 + pow(ratio, bsharp), 1 / bsharp);
-            fit        = (ibfit / ibknee) / pow(1 + pow(ibfit / ibknee, bsharp), 1 / bsharp);
-            bias_share = (bfloor + (1 - bfloor) * knee) / (bfloor + (1 - bfloor) * fit);
+            bias_level = bfloor + (1 - bfloor) * ratio / pow(1 + pow(ratio, bsharp), 1 / bsharp);
         end
     endfunction
 
@@ -140,7 +138,7 @@ module talvo_ldo(vin, gnd, vout, en, vref, gate, pgate);
         // transconductances and output conductances that follow it, scales
         // by its share.
         replica = pass_law(V(vin, gate), vsdrep);
-        share   = bias_share(replica);
+        share   = bias_level(replica) / bias_level(ibfit);
         tail    = share * itail;
         gm_pair = share * gm1;
         cas     = share * icas;
