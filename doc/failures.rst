@@ -562,9 +562,15 @@ table with its cause and fix.
        1.6 um 1.3215 V), more clamp gain did nothing (xmqf 24 um), and an
        earlier threshold (xmqb 17 um, 1.2946 V) let the clamp conduct at
        5 mA at fast_hot, where the margin with 1 nF fell to 19.2 degrees.
-     - Not mended. xmqb stays at 18 um and the row stands in
-       signoff/pending. The clamp's resistors beside its rows and separate
-       qa and qb columns are the next step.
+     - The clamp's rows now stand lowest, over the end of the resistor row
+       that holds xrqa and xrqb, and no two of its nets that swing apart on a
+       release (qa against qb, qn against qref) share a neighbouring track
+       or column. qa and qb fall to 62 and 63 fF with no measurable coupling
+       between them (29 fF before). The release to no load then peaks at
+       1.2877 V at slow_cold, 1.2554 V at typical and 1.2437 V at fast_hot
+       (loadstep bench, extracted bias and amplifier, layout of branch
+       clamp-layout), with the phase margins within 0.3 degrees of before.
+       Moving the rows alone gave 1.3074 V.
    * - In the sign-off run of commit f83ea5d, 17 of the 90 slow_cold
        regulation runs stopped with the output still moving 0.30 to 0.36 mV
        in the 0.5 us check at the end of the 1 mA plateau, so

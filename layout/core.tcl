@@ -109,6 +109,17 @@ proc small_metal {name l} {
 array set channel_y {}
 array set tracks {}
 array set track_x {}
+array set track_order {}
+array set column_key {}
+
+# track_order(channel) lists nets whose tracks a channel takes first, in
+# that order, so that two nets that swing apart are not neighbours
+proc seed_tracks {channel} {
+    global track_order
+    if {[info exists track_order($channel)]} {
+        foreach net $track_order($channel) {track_of $channel $net}
+    }
+}
 
 proc track_of {channel net} {
     global tracks channel_y track_pitch
@@ -168,7 +179,17 @@ proc join_channels {right} {
         lassign [split $key ,] channel net
         lappend channels_of($net) $channel
     }
-    foreach net [lsort [array names channels_of]] {
+    # columns stand in the order of their nets' names, or of their keys in
+    # column_key
+    global column_key
+    set keyed {}
+    foreach net [array names channels_of] {
+        set key $net
+        if {[info exists column_key($net)]} {set key $column_key($net)}
+        lappend keyed [list $key $net]
+    }
+    foreach pair [lsort -index 0 $keyed] {
+        set net [lindex $pair 1]
         set net_column($net) $column_x
         set column_x [expr {$column_x + $column_pitch}]
     }
@@ -519,27 +540,46 @@ set ea_resistor_groups {
 
 # A row whose first token is @X starts X um from the left. The clamp's rows
 # start near the columns, since full-width tracks on its preamplifier's
-# outputs delayed the clamp by 30 ns. The load replica xmar ends the clamp's
-# PMOS row to share its replicas' gate track, because every femtofarad on the
-# gate raises the release peak. xmad sits below it to keep the replica net
-# short.
+# outputs delayed the clamp by 30 ns, and they are the lowest rows, over the
+# end of the resistor row that holds xrqa and xrqb: with the clamp on top of
+# the amplifier, qa and qb ran 174 um side by side on metal4 to their
+# resistors, and their 0.29 pF raised the release peak at slow_cold by about
+# 36 mV. The load replica xmar ends the clamp's PMOS row to share its
+# replicas' gate track, because every femtofarad on the gate raises the
+# release peak. xmad sits below it to keep the replica net short.
 set ea_rows {
+    nmos  gnd   {@170 dummy xmqm xmqn xmqo xmqf dummy xmad}
+    pmos  qtail {@170 dummy {xmqa xmqb} dummy}
+    pmos  vin   {@170 xmqt xmqr xmqs xmqk xmqd xmar}
     nmos  gnd   {dummy {xmn1 xmn2} dummy xmsd xmbd xmbn xmri}
     nmos  gnd   {dummy {xmc1 xmc2} dummy}
     pmos  tail  {dummy {xm1 xm2 2} dummy | xmt xmsb xmbq xmtl xmsl xmbp}
     pmos  tail  {dummy {xm2 xm1 2} dummy | xmrp xmpe xmpb}
     pmos  vin   {dummy {xml1 xml2} dummy dummy {xmk1 xmk2} dummy}
-    nmos  gnd   {@170 dummy xmqm xmqn xmqo xmqf dummy xmad}
-    pmos  qtail {@170 dummy {xmqa xmqb} dummy}
-    pmos  vin   {@170 xmqt xmqr xmqs xmqk xmqd xmar}
 }
 
 # In the pair rows the fingers left of | sit inside the pair's guard ring,
 # and the rest stand clear of it to the right.
-set pair_rows {2 3}
+set pair_rows {5 6}
 set ring_clearance 6.0
 
 set ea_caps {xcbn xcc xcbp xcpb xcff xcsn}
+
+# The clamp's nets swing apart on a release: qb and qref fall while qa, qn
+# and the gate rise. A rising output outruns the clamp by 5 mV a nanosecond
+# at 1 nF, and 29 fF between qa and qb counts twice, so no two nets that
+# swing apart share a neighbouring track or column. Channels are numbered
+# from the resistors' (0), two a row (below, above) from the lowest row.
+array unset track_order
+array set track_order {
+    0 {qa gnd qb}
+    1 {qn gnd qref}
+    2 {qref gnd qn}
+    3 {qa qtail qb}
+    6 {qb pbias qa gate}
+}
+array unset column_key
+array set column_key {qa q1 qn q2 qsrc q3 qref q4 qtail q5 qb q6}
 
 # ------------------------------------------------------------------------------
 # Amplifier top cell
@@ -702,6 +742,7 @@ foreach group $ea_resistor_groups {
 set resistor_right $x
 
 set channel_y(0) [expr {$resistor_top + 1.0}]
+seed_tracks 0
 foreach head $heads {head_jumper 0 {*}$head}
 
 # ------------------------------------------------------------------------------
@@ -788,6 +829,8 @@ foreach {kind dummy_net tokens} $ea_rows {
     set cursor [expr {$channel_y($upper) + [channel_depth [llength [lsort -unique $above]]]}]
 
     set margin [expr {$kind eq "nmos" ? 0.46 : 0.77}]
+    seed_tracks $lower
+    seed_tracks $upper
     foreach row $groups {
         foreach {instance w l drain gate source} $row {
             device_jumpers $instance [list D $lower $drain -0.07 S $lower $source 0.07 G $upper $gate 0]
