@@ -10,7 +10,9 @@
 * ramped up in 0.2 us.
 vsupply vin_src 0 pwl(0 0 0.2u {vdd})
 venable en_src  0 pwl(0 0 0.5u 0 0.51u {vdd})
-xdrive  vin_src en_src vin en vref clk 0 talvo_drive
+* no sequencer here, so the rail without the clock, whose edges would cut
+* the time step twice a microsecond
+xrail   vin_src en_src vin en vref 0 talvo_rail
 
 xldo  vin 0 vout en vref pg rst_n talvo_ldo
 xcout vout 0 cap_cmim w=70u l=70u m=41
@@ -29,11 +31,14 @@ iload vout 0 pwl(0 0 8u 0 8.5u 1m 11u 1m 11.5u 2.5m 13u 2.5m 13.5u 5m 15u 5m)
 .control
 set num_threads=1
 save v(vout)
-* A 5 ns step limit, as in the other whole-circuit decks. 15 and 20 ns would
-* halve the bench's time, but each stalled one of the 270 mismatch runs with
-* timestep too small during the wake-up, with bgood's hold then drawn as one
-* 50 um device, and 10 ns stalled two before the 1 Tohm shunt was set.
-tran 5n 15u uic
+* A 10 ns step limit, with the clock's edges gone. Runs at 5, 10, 20, 50 and
+* 100 ns gave the same four plateaus within 0.01 mV (slow_cold, 1.8 V,
+* sample 5), and 10 ns takes 60% of the time of 5 ns. 20 ns stalled 2 of
+* the 270 mismatch runs 2.4 and 2.8 us into the wake-up with "trouble with
+* node vin", as the power-good bench does where its comparator flips.
+* Earlier, with bgood's hold drawn as one 50 um device and before the
+* 1 Tohm shunt, 15 and 20 ns each stalled one of 270 and 10 ns two.
+tran 5n 15u 0 10n uic
 let tlast = time[length(time) - 1]
 if tlast < 14.99u
   echo "regulation: the transient stopped at $&tlast s"

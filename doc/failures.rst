@@ -588,3 +588,20 @@ table with its cause and fix.
      - Not analysed further. The sweep's step limit was 40 ns.
      - A 30 ns step limit. Samples 1 to 4 at fast_hot then complete (rising
        1.1370 to 1.1446 V, falling 1.0991 to 1.1064 V).
+   * - In the clean-clone CI of commit 225c3ac another power-good sweep
+       (fast_hot, sample 21) stopped at 89.8 us with timestep too small at
+       node vin, so both threshold rows again had no value.
+     - Every stall falls where VOUT passes a threshold and the comparator
+       flips, and ngspice reports the node of the rail. Solver settings
+       only moved the stalls between samples: a 100 pA current tolerance
+       stalled 1 of 30 sweeps, the trapezoidal method 4 of 52 and a 1e-3
+       Newton tolerance 2 of 52, and a larger iteration limit ran none
+       through. The whole-circuit benches, which pass the same flip with a
+       5 ns step limit, had not stalled there in 540 runs.
+     - The sweep runs at its 2 mV/us only through 1.11 to 1.17 V upward and
+       1.13 to 1.07 V downward, which hold both windows with 20 mV to spare,
+       and faster between, so it takes 107 us instead of 290 and can use a
+       10 ns limit in the same time. All 93 sweeps then ran through, with
+       thresholds within 0.16 mV of that CI run. The 5 mV step after
+       it stalled once at 20 ns where pg rises (fast_hot, sample 21) and
+       runs at 5 ns.
