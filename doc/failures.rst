@@ -568,9 +568,10 @@ table with its cause and fix.
        or column. qa and qb fall to 62 and 63 fF with no measurable coupling
        between them (29 fF before). The release to no load then peaks at
        1.2877 V at slow_cold, 1.2554 V at typical and 1.2437 V at fast_hot
-       (loadstep bench, extracted bias and amplifier, layout of branch
-       clamp-layout), with the phase margins within 0.3 degrees of before.
-       Moving the rows alone gave 1.3074 V.
+       (loadstep bench, extracted bias and amplifier, layout of commit
+       58ab00f), with the phase margins within 0.3 degrees of before, and
+       1.2330 to 1.2781 V over 30 samples at fast_hot. Moving the rows alone
+       gave 1.3074 V.
    * - In the sign-off run of commit f83ea5d, 17 of the 90 slow_cold
        regulation runs stopped with the output still moving 0.30 to 0.36 mV
        in the 0.5 us check at the end of the 1 mA plateau, so
