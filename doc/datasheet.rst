@@ -193,8 +193,8 @@ no load to 8 uA, and each sink from about 7 uA to 25 uA (typical). The
 currents reach 81 to 90% of the ceiling at 0.5 mA and 96 to 98% at 5 mA.
 The ceiling also bounds the current limit and the wake-up ramp, which
 would otherwise grow with the pass current. With no load and 1 nF the loop
-crosses over at 0.49 MHz at fast_hot (stability bench, schematic, commit
-ca4b921).
+crosses over at 0.49 MHz at fast_hot (stability bench, sign-off run of
+commit 257a1f9, extracted bias and amplifier).
 
 A tag's core mostly wakes from idle, so the load-step bench also steps the
 load from no load to 5 mA with 100 ns edges at 1.8 V input, after READY.
@@ -202,14 +202,14 @@ The amplifier starts that step at its floor, so the output dips further than
 on the 0.5 to 5 mA step and pg falls briefly, but its low pulse stays far
 shorter than the 0.8 us that two clock edges need, and READY holds. The
 figures are given in the next table (loadstep bench at 1.8 V and iq bench,
-sign-off run of commit f83ea5d, extracted bias and amplifier; the quiescent
+sign-off run of commit 257a1f9, extracted bias and amplifier; the quiescent
 current at slow_cold and fast_hot from the iq bench at commit 2959cdc).
 
 =============================== ================= ================= =================
 Figure                          typical           slow_cold         fast_hot
 =============================== ================= ================= =================
-Undershoot, no load to 5 mA     155.2 mV          132.7 mV          178.1 mV
-Longest pg low pulse            0.195 us          0.185 us          0.175 us
+Undershoot, no load to 5 mA     152.9 mV          130.8 mV          175.3 mV
+Longest pg low pulse            0.194 us          0.179 us          0.174 us
 READY falling edges             0                 0                 0
 Quiescent current, no load      107.5 uA          87.2 uA           134.2 uA
 =============================== ================= ================= =================
@@ -225,27 +225,32 @@ replica of the pass device, so it fades as the pass device turns off and
 never leaves the output falling. At the regulation point the clamp is off
 and draws its preamplifier's 10 uA and under 1 uA in its replicas. The
 release peaks and the lowest output after a release are given in the next
-table (loadstep bench at 1.8 V, sign-off run of commit f83ea5d, extracted
+table (loadstep bench at 1.8 V, sign-off run of commit 257a1f9, extracted
 bias and amplifier).
 
 =============================== ================= ================= =================
 Figure                          typical           slow_cold         fast_hot
 =============================== ================= ================= =================
-Peak, 5 to 0.5 mA release       1.2660 V          1.2894 V          1.2489 V
-Peak, 5 mA to no-load release   1.2847 V          1.3101 V          1.2553 V
-Lowest output after a release   1.1684 V          1.1923 V          1.1774 V
+Peak, 5 to 0.5 mA release       1.2498 V          1.2699 V          1.2388 V
+Peak, 5 mA to no-load release   1.2554 V          1.2877 V          1.2437 V
+Lowest output after a release   1.1874 V          1.1926 V          1.1979 V
 =============================== ================= ================= =================
 
-The release to no load misses its 1.30 V row at slow_cold on the drawn
-amplifier, against 1.2711 V on the schematic (commit ca4b921). At the
-amplifier's floor the clamp carries most of the release, and the drawn
-clamp's wiring (0.29 pF on its preamplifier outputs and outlet nets) delays
-it by enough to cost about 36 mV. The row stands in ``signoff/pending``
-with its attempts. The 30-sample release run at fast_hot has not been made
-with the adaptive amplifier. With the fixed amplifier it read 1.2336 to
-1.2770 V and 1.2540 to 1.2950 V (commit d105600), and without the clamp the
-release to no load peaked at 1.3044 to 1.3253 V (extracted core of commit
-c35d87b).
+The drawn clamp stands lowest in the amplifier, over the end of the resistor
+row that holds its two load resistors, and no two of its nets that swing
+apart on a release share a neighbouring track or column. Drawn above the
+amplifier, its preamplifier outputs ran 174 um side by side to their
+resistors with 29 fF between them, which on a release counts twice and
+delayed the clamp while the output rises at 5 mV a nanosecond into 1 nF; the
+release to no load then peaked at 1.3101 V at slow_cold (sign-off run of
+commit f83ea5d). With 30 mismatch samples at fast_hot the release to no load
+peaks at 1.2330 to 1.2781 V, the release to 0.5 mA at 1.2208 to 1.2558 V,
+and the lowest output after a release is 1.1799 to 1.2059 V (``signoff sim
+signoff/talvo.toml loadstep --corner fast_hot --samples 30``, extracted bias
+and amplifier, commit 4617b36). With the fixed amplifier these read 1.2540
+to 1.2950 V and 1.2336 to 1.2770 V (commit d105600), and without the clamp
+the release to no load peaked at 1.3044 to 1.3253 V (extracted core of
+commit c35d87b).
 
 5.3 Output current limit and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -266,14 +271,14 @@ crossings) a detector in the VIN domain resets the arm latch, which holds
 rst_n low until pg rises again. The sequencer, which runs from VOUT and loses
 its state, then restarts from reset. The short-circuit figures are given in
 the next table (short bench, a 1200 um kit NMOS from VOUT to ground for
-10 us with a 240 ohm load, sign-off run of commit f83ea5d).
+10 us with a 240 ohm load, sign-off run of commit 257a1f9).
 
 =============================== ================= ================= =================
 Figure                          typical           slow_cold         fast_hot
 =============================== ================= ================= =================
 Short current (mA), 1.8 / 3.0 V 12.90 / 12.68     11.33 / 11.13     15.08 / 14.88
 Peak after the short            1.1995 V          1.1993 V          1.1976 V
-Clocks from pg to READY         9                 9                 9
+Clocks from pg to READY         9                 9                 8
 =============================== ================= ================= =================
 
 At the limit's crossings, on the schematic, the short current is 10.05 mA
@@ -288,13 +293,13 @@ crossings/talvo_crossings.toml short --corner ss_hot_bcs,ff_cold_wcs
 
 The loop is stable from 200 pF to 1 nF of output capacitance. The phase
 margins at both ends are given in the next table (stability bench, sign-off
-run of commit f83ea5d, extracted bias and amplifier).
+run of commit 257a1f9, extracted bias and amplifier).
 
 =============================== ================= ================= =================
 Phase margin (deg)              typical           slow_cold         fast_hot
 =============================== ================= ================= =================
-No load, 200 pF / 1 nF          67.8 / 62.1       64.5 / 65.7       70.5 / 57.7
-5 mA, 200 pF / 1 nF             51.1 / 71.5       48.7 / 69.2       56.5 / 72.6
+No load, 200 pF / 1 nF          67.2 / 62.7       63.8 / 66.3       70.0 / 58.4
+5 mA, 200 pF / 1 nF             50.9 / 70.9       48.5 / 68.7       56.8 / 69.8
 =============================== ================= ================= =================
 
 The wake-up is run at 300 pF and at 1 nF, where the tail's ceiling holds the
@@ -386,7 +391,7 @@ The rows ``model_agreement``, ``model_supply_rejection_stretch`` and
 ``model_psr_agreement`` of section 6 come from the model, as do the
 keyed-rail record and the dashed rejection curves of section 7. The model's
 figures at each corner, from the model bench of the sign-off run of commit
-f83ea5d (``signoff run signoff/talvo.toml``, bias and amplifier extracted),
+257a1f9 (``signoff run signoff/talvo.toml``, bias and amplifier extracted),
 are given in the next table. The transistor columns come from the same bench,
 which steps and sweeps the closed regulator at 1.8 V input.
 
@@ -395,9 +400,9 @@ Corner     Undershoot (mV),     Error (%) Rejection at 1 MHz  Diff.     Model ph
            model / transistors            (dB), model /       (dB)      margin (deg),
                                           transistors                   0 / 5 mA
 ========== ==================== ========= =================== ========= ================
-typical    98.2 / 98.0          0.13      30.46 / 29.71       0.75      65.2 / 55.9
-slow_cold  87.6 / 87.8          0.21      30.37 / 30.78       0.40      62.4 / 50.6
-fast_hot   102.9 / 107.6        4.36      26.93 / 27.82       0.89      66.6 / 61.4
+typical    97.6 / 96.8          0.83      29.92 / 29.39       0.53      65.2 / 55.8
+slow_cold  87.1 / 86.7          0.39      30.45 / 30.69       0.24      62.4 / 50.5
+fast_hot   102.6 / 106.1        3.28      26.71 / 27.45       0.73      66.6 / 61.4
 ========== ==================== ========= =================== ========= ================
 
 The fitted pass-device current stays within 0.57% of its DC sweep at every
@@ -407,7 +412,7 @@ near-cancellation of the supply paths through the pass gate and the bias
 nodes, so it is the figure that the model follows least closely. At 1 kHz
 the model reads 65.4 and 60.2 dB with no load at typical and slow_cold
 against the transistors' 77.0 and 75.1 dB, and only 21.4 dB at fast_hot
-against 82.1 dB (same run), which no row holds yet. The model's
+against 82.1 dB (model bench of commit f83ea5d), which no row holds yet. The model's
 low-frequency supply path is therefore not to be used at fast_hot.
 
 9. Sequencer
@@ -499,35 +504,23 @@ and current injections and reads the margin at the last 0 dB crossing.
 12. Open items
 --------------
 
-The tables of section 6 are still those of the sign-off run of commit
-5994df6, before the adaptive amplifier, because ``make tables`` refuses a
-run in which a row that is not pending has no figure. In the sign-off run
-of commit f83ea5d, which the figures of sections 5 and 8 come from, every
-row of the specification is met at every corner except output_voltage,
-which had no value there, as had the
-power-good threshold rows: 17 of the 90 slow_cold regulation runs had not
-settled within their 1 mA plateau and one power-good sweep stalled. Both
-benches were corrected after that run (``doc/failures.rst``), and the
-corrected benches were run only on regulation samples 1 to 25 at slow_cold
-and 1.8 V (1.1899 to 1.2077 V), 1 to 25 at 2.4 V (1.1892 to 1.2079 V) and
-1 to 28 at 3.0 V (1.1885 to 1.2082 V), which hold all 17 that failed, and on
-power-good samples 1 to 4 at fast_hot, where they met their rows. The project's row on the release to no load
-misses at slow_cold on the drawn amplifier (1.3101 V against 1.30 V,
-section 5.2) and stands in ``signoff/pending`` with its attempts. The
-supply-rejection stretch aim of 35 dB at 1 MHz and 25 dB from 100 Hz to
-10 MHz at 1.8 V is missed: 27.83 dB at 1 MHz (fast_hot) and 22.66 dB at the
-worst point (slow_cold). With no load the amplifier sits at its floor, so
-the gate follows the input less closely at 1 MHz than at 5 mA, and the loop's
-peaking near its crossover and the pass device's gds against the output
-capacitor at 10 MHz set the worst points. The model's own rejection at
-1 MHz reads 26.93 dB at fast_hot against its 30 dB stretch row, and its
-rejection below 10 kHz is not yet fitted (section 8).
+The tables of section 6 and the figures of sections 5 and 8 come from the
+sign-off run of commit 257a1f9 on a clean clone, which gave SIGNOFF PASS for
+both configurations: every row of the specification and every project row
+is met at every corner. The supply-rejection stretch aim of 35 dB at 1 MHz
+and 25 dB from 100 Hz to 10 MHz at 1.8 V is missed: 27.45 dB at 1 MHz
+(fast_hot) and 22.91 dB at the worst point (slow_cold). With no load the
+amplifier sits at its floor, so the gate follows the input less closely at
+1 MHz than at 5 mA, and the loop's peaking near its crossover and the pass
+device's gds against the output capacitor at 10 MHz set the worst points.
+The model's own rejection at 1 MHz reads 26.71 dB at fast_hot and 29.92 dB
+at typical against its 30 dB stretch row, and its rejection below 10 kHz
+is not yet fitted (section 8).
 
 The corner crossings were run before bgood's low-input hold was added and
 were not run again as a whole, apart from the startup, wake-up and short
 benches at single crossings (sections 5 and 5.3). The load step and the short
-at 200 pF and 1 nF and the wake-up at 200 pF were not run (section 5.4). The
-30-sample release run at fast_hot was not made with the adaptive amplifier.
+at 200 pF and 1 nF and the wake-up at 200 pF were not run (section 5.4).
 The sequencer flow's figures exclude KLayout's density rules (section 9).
 Noise was not simulated. The whole CI run's time is listed in
 ``signoff/pending``.

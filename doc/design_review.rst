@@ -274,9 +274,14 @@ next table.
        lowest output 1.1983 V. With 30 samples at fast_hot they read 1.2540 to 1.2950 V
        and 1.2336 to 1.2770 V, and the lowest output 1.1838 V. With the
        adaptive amplifier drawn they read 1.2553 to 1.3101 V to no load
-       (missed at slow_cold, listed in pending) and 1.2489 to 1.2894 V to
-       0.5 mA, and the lowest output 1.1684 V (sign-off run of commit
-       f83ea5d).
+       (missed at slow_cold) and 1.2489 to 1.2894 V to 0.5 mA, and the
+       lowest output 1.1684 V (sign-off run of commit f83ea5d). With the
+       clamp redrawn over its resistors (commit 58ab00f) the 30 samples at
+       fast_hot read 1.2330 to 1.2781 V to no load and 1.2208 to 1.2558 V
+       to 0.5 mA, and the lowest output 1.1799 V (``loadstep --corner
+       fast_hot --samples 30``, commit 4617b36); at the three corners they
+       read 1.2437 to 1.2877 V to no load and 1.2388 to 1.2699 V to 0.5 mA,
+       and the lowest output 1.1874 V (sign-off run of commit 257a1f9).
    * - DR-13
      - The output-capacitor range rested on phase margin alone, and the
        no-load margin with 1 nF fell to 42.6 degrees at fast_hot (stability
@@ -353,8 +358,13 @@ their coverage are listed in the next table.
        1.30 V that the specification sets at wake-up.
      - major
      - The proportional release clamp of DR-12, aimed at 1.28 V.
-     - loadstep bench at every corner (release_to_zero_peak 1.2605 to 1.2878 V, load_release_peak 1.2459 to 1.2734 V, release_lowest 1.1983 V at worst, sign-off run of commit 5994df6), and its 30 samples at
-       fast_hot (1.2336 to 1.2770 V to 0.5 mA and 1.2540 to 1.2950 V to no load, lowest output 1.1838 V, commit d105600).
+     - loadstep bench at every corner (release_to_zero_peak 1.2437 to 1.2877 V, load_release_peak 1.2388 to
+       1.2699 V, release_lowest 1.1874 V at worst, sign-off run of commit
+       257a1f9), and its 30 samples at
+       fast_hot (1.2208 to 1.2558 V to 0.5 mA and 1.2330 to 1.2781 V to no
+       load, lowest output 1.1799 V, adaptive amplifier with the redrawn
+       clamp, commit 4617b36; 1.2336 to 1.2770 V and 1.2540 to 1.2950 V
+       with the fixed amplifier, commit d105600).
    * - R-10
      - The README's generated results block named a temporary folder of the
        machine that made the run.
@@ -497,9 +507,9 @@ table.
      - signoff/pending.
 
 The supply-rejection stretch aim rose to 35 dB at 1 MHz and 25 dB from
-100 Hz to 10 MHz in this step, and it is missed: 27.83 dB at 1 MHz
-(fast_hot) and 22.66 dB at the worst point (slow_cold), psr bench of the
-sign-off run of commit f83ea5d. At 1 MHz the no-load case now limits. There
+100 Hz to 10 MHz in this step, and it is missed: 27.45 dB at 1 MHz
+(fast_hot) and 22.91 dB at the worst point (slow_cold), psr bench of the
+sign-off run of commit 257a1f9. At 1 MHz the no-load case now limits. There
 the amplifier sits at its floor, so the gate's VSG ripple is 8 to 10% of the
 input ripple against 3.3% at 5 mA (schematic, commit ca4b921), and the
 input reaches VOUT through the part of the gate's capacitance that is not
