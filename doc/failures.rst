@@ -606,3 +606,12 @@ table with its cause and fix.
        thresholds within 0.16 mV of that CI run. The 5 mV step after
        it stalled once at 20 ns where pg rises (fast_hot, sample 21) and
        runs at 5 ns.
+   * - In a clean-clone CI of a trial commit (96df3ac, not merged), which
+       ran the Python tests beside the sign-off runs with make -j2 to
+       shorten the CI, the flow bench's sequencer flow stopped with "No
+       rule to make target 2_1_floorplan.sdc", so sequencer_routing and
+       sequencer_slack had no value.
+     - The flow bench's own make inherited the parent's job server through
+       signoff, and the stock flow's makefile does not build in parallel.
+     - Not merged: make check still runs the tests before the sign-off
+       runs, and the CI time stays in signoff/pending.
