@@ -169,7 +169,7 @@ proc device_jumpers {name pins} {
 # Each net gets one metal4 column right of $right, which its tracks in every
 # channel reach. Returns the x past the last column.
 proc join_channels {right} {
-    global tracks track_x channels_of net_column
+    global tracks track_x channels_of net_column column_key
     array unset channels_of
     array unset net_column
     set column_x [expr {$right + 2.0}]
@@ -181,7 +181,6 @@ proc join_channels {right} {
     }
     # columns stand in the order of their nets' names, or of their keys in
     # column_key
-    global column_key
     set keyed {}
     foreach net [array names channels_of] {
         set key $net
@@ -543,8 +542,8 @@ set ea_resistor_groups {
 # outputs delayed the clamp by 30 ns, and they are the lowest rows, over the
 # end of the resistor row that holds xrqa and xrqb: with the clamp on top of
 # the amplifier, qa and qb ran 174 um side by side on metal4 to their
-# resistors, and their 0.29 pF raised the release peak at slow_cold by about
-# 36 mV. The load replica xmar ends the clamp's PMOS row to share its
+# resistors, and deleting the clamp nets' 0.29 pF from the extraction took
+# 36 mV off the release peak at slow_cold. The load replica xmar ends the clamp's PMOS row to share its
 # replicas' gate track, because every femtofarad on the gate raises the
 # release peak. xmad sits below it to keep the replica net short.
 set ea_rows {
@@ -570,7 +569,6 @@ set ea_caps {xcbn xcc xcbp xcpb xcff xcsn}
 # at 1 nF, and 29 fF between qa and qb counts twice, so no two nets that
 # swing apart share a neighbouring track or column. Channels are numbered
 # from the resistors' (0), two a row (below, above) from the lowest row.
-array unset track_order
 array set track_order {
     0 {qa gnd qb}
     1 {qn gnd qref}
@@ -578,7 +576,6 @@ array set track_order {
     3 {qa qtail qb}
     6 {qb pbias qa gate}
 }
-array unset column_key
 array set column_key {qa q1 qn q2 qsrc q3 qref q4 qtail q5 qb q6}
 
 # ------------------------------------------------------------------------------
