@@ -291,15 +291,19 @@ crossings/talvo_crossings.toml short --corner ss_hot_bcs,ff_cold_wcs
 5.4 Output capacitor
 ~~~~~~~~~~~~~~~~~~~~
 
-The loop is stable from 200 pF to 1 nF of output capacitance. The phase
-margins at both ends are given in the next table (stability bench, sign-off
-run of commit 257a1f9, extracted bias and amplifier).
+The loop is stable from 200 pF to 1 nF of output capacitance with a
+resistive load. The phase margins at both ends are given in the next table
+(stability bench, sign-off run of commit 257a1f9, extracted bias and
+amplifier), with the 5 mA load drawn through 240 ohm. With a
+constant-current 5 mA load the margins are lower, and at 200 pF they fall
+below 45 degrees, failing the phase-margin row. The range stated here holds
+for a resistive load.
 
 =============================== ================= ================= =================
 Phase margin (deg)              typical           slow_cold         fast_hot
 =============================== ================= ================= =================
 No load, 200 pF / 1 nF          67.2 / 62.7       63.8 / 66.3       70.0 / 58.4
-5 mA, 200 pF / 1 nF             50.9 / 70.9       48.5 / 68.7       56.8 / 69.8
+5 mA in 240 ohm, 200 pF / 1 nF  50.9 / 70.9       48.5 / 68.7       56.8 / 69.8
 =============================== ================= ================= =================
 
 The wake-up is run at 300 pF and at 1 nF, where the tail's ceiling holds the
@@ -309,7 +313,7 @@ charges (row wake_overshoot_1nf, section 6). The load step has been run at
 at 200 pF the release peaks may come closer to 1.30 V than the table of
 section 5.2 shows. Until those runs are made, the range in which every row
 is shown to hold is 300 pF for the load-step rows, 300 pF to 1 nF for the
-wake-up and 200 pF to 1 nF for the phase margin.
+wake-up and 200 pF to 1 nF for the phase margin with a resistive load.
 
 6. Electrical characteristics
 -----------------------------
@@ -350,7 +354,10 @@ typical corner. The transistor curves come from ``signoff sim`` runs of the
 sign-off testbenches with the extracted bias and amplifier and the schematic
 pass device and power-good block, and the keyed-rail record and the dashed
 rejection curves from the Verilog-A model. Each title names its corner and
-source.
+source. The curves and the model records (Talvo model records, section 1)
+were made by ``make plots`` at commit 06e4db3, on the design that this
+datasheet describes, with the model fitted at typical by that commit's model
+bench.
 
 .. image:: plots/loadstep.png
 
@@ -359,6 +366,14 @@ source.
 .. image:: plots/wake.png
 
 .. image:: plots/loop_gain.png
+
+With no load the loop gain, opened at the pass gate, starts at -180 degrees,
+and its phase rises to -107 degrees at 10 kHz. Its curve encircles -1 once
+counter-clockwise, and the closed loop is stable in every transient bench,
+so the opened loop has one pole in the right half-plane. The phase margin
+is read at the last 0 dB crossing: 74.9 degrees at 1.75 MHz with no load
+and 56.6 degrees at 20.2 MHz at 5 mA in 240 ohm (stability bench of the
+same run).
 
 The supply rejection from the transistors and from the model is shown below
 on the same axes.
@@ -488,7 +503,11 @@ VIN   source through 1 ohm into 200 pF of rectifier storage
 EN    VIN-level source through 1 kohm, 10 ns edges
 VREF  0.6 V through 10 kohm
 CLK   1.2 V, 1 MHz pulse through 1 kohm, 10 ns edges
-VOUT  300 pF of cap_cmim, resistor or current-sink load
+VOUT  300 pF of cap_cmim. 5 mA is drawn through 240 ohm in the
+      stability, supply-rejection, line-step, wake-up, brown-out,
+      short and top-level benches, and by a current sink in the
+      regulation and load-step benches and the model bench's load
+      step.
 READY sg13g2_buf_1 from VOUT into 20 fF
 ===== ==========================================================
 

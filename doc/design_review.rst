@@ -505,6 +505,13 @@ table.
      - Each pending entry gives the figure of the latest run that made it,
        with that run's commit.
      - signoff/pending.
+   * - R-18
+     - The datasheet's 5 mA margins named no load type; with a
+       constant-current 5 mA load at 200 pF they fall below 45 degrees.
+     - major
+     - The datasheet names the 240 ohm load and limits the range to a
+       resistive load.
+     - *open*
 
 The supply-rejection stretch aim rose to 35 dB at 1 MHz and 25 dB from
 100 Hz to 10 MHz in this step, and it is missed: 27.45 dB at 1 MHz
