@@ -523,10 +523,11 @@ and current injections and reads the margin at the last 0 dB crossing.
 12. Open items
 --------------
 
-The tables of section 6 and the figures of sections 5 and 8 come from the
-sign-off run of commit 257a1f9 on a clean clone, which gave SIGNOFF PASS for
-both configurations: every row of the specification and every project row
-is met at every corner. The supply-rejection stretch aim of 35 dB at 1 MHz
+The tables of section 6 come from the sign-off run of commit 442cc1f and
+the figures of sections 5 and 8 from that of commit 257a1f9, both on a clean
+clone. The two runs gave the same tables and SIGNOFF PASS for both
+configurations: every row of the specification and every project row is met
+at every corner. The supply-rejection stretch aim of 35 dB at 1 MHz
 and 25 dB from 100 Hz to 10 MHz at 1.8 V is missed: 27.45 dB at 1 MHz
 (fast_hot) and 22.91 dB at the worst point (slow_cold). With no load the
 amplifier sits at its floor, so the gate follows the input less closely at
