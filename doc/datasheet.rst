@@ -369,11 +369,11 @@ bench.
 
 With no load the loop gain, opened at the pass gate, starts at -180 degrees,
 and its phase rises to -107 degrees at 10 kHz. Its curve encircles -1 once
-counter-clockwise, and the closed loop is stable in every transient bench,
-so the opened loop has one pole in the right half-plane. The phase margin
-is read at the last 0 dB crossing: 74.9 degrees at 1.75 MHz with no load
-and 56.6 degrees at 20.2 MHz at 5 mA in 240 ohm (stability bench of the
-same run).
+counter-clockwise, and the closed loop settles in every transient bench, so
+the opened loop has one pole in the right half-plane. The phase margin is
+read at the last 0 dB crossing: 74.9 degrees at 1.75 MHz with no load and
+56.6 degrees at 20.2 MHz at 5 mA in 240 ohm (stability bench of ``make
+plots`` at commit 06e4db3, typical, extracted bias and amplifier).
 
 The supply rejection from the transistors and from the model is shown below
 on the same axes.
