@@ -542,5 +542,6 @@ were not run again as a whole, apart from the startup, wake-up and short
 benches at single crossings (sections 5 and 5.3). The load step and the short
 at 200 pF and 1 nF and the wake-up at 200 pF were not run (section 5.4).
 The sequencer flow's figures exclude KLayout's density rules (section 9).
-Noise was not simulated. The whole CI run's time is listed in
-``signoff/pending``.
+Noise was not simulated. The whole CI run of commit 442cc1f on a clean
+clone took 28 min 43 s on 8 cores, against 48 min 49 s for commit 257a1f9
+with the same benches; the later run's CPU time was not measured.

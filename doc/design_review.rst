@@ -323,9 +323,11 @@ next table.
      - minor
      - Regulation figures from settled points, and a CPU figure for every
        new bench.
-     - open: the whole CI run of commit 5994df6 took 45 min 39 s on 8
-       cores and 315 CPU minutes, of which the regulation bench takes about
-       159 over its 270 runs (ci_time in pending).
+     - open: the fix is not built. The whole CI run of commit 5994df6
+       took 45 min 39 s on 8 cores and 315 CPU minutes, of which the
+       regulation bench takes about 159 over its 270 runs; that of commit
+       442cc1f, with the same benches as 257a1f9 (48 min 49 s), took
+       28 min 43 s, its CPU time not measured.
 
 5. Third review
 ---------------

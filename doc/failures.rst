@@ -614,4 +614,4 @@ table with its cause and fix.
      - The flow bench's own make inherited the parent's job server through
        signoff, and the stock flow's makefile does not build in parallel.
      - Not merged: make check still runs the tests before the sign-off
-       runs, and the CI time stays in signoff/pending.
+       runs, and the CI time stayed in signoff/pending.

@@ -151,9 +151,10 @@ The run of commit 442cc1f on a clean clone gave SIGNOFF PASS for both
 configurations, and the results table above is its own; it equals the
 table of the run of commit 257a1f9, which the datasheet's text cites. The
 supply-rejection stretch aim, which gates nothing, is still missed and
-stands in `signoff/pending` with its attempts, as does the whole CI run's
-time (28 min 43 s on 8 cores for commit 442cc1f and 48 min 49 s for commit
-257a1f9 with the same benches, against 30 minutes).
+stands in `signoff/pending` with its attempts. The whole CI run of commit
+442cc1f took 28 min 43 s on 8 cores, within 30 minutes; that of commit
+257a1f9, with the same benches, took 48 min 49 s, and the later run's CPU
+time was not measured, so the difference is not explained.
 
 ## Contents
 
